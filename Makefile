@@ -1,0 +1,25 @@
+# misdet build: netlists from the schematics, controller for d_cosim, benches through signoff
+
+export PDK ?= ihp-sg13g2
+SHELL := /bin/bash
+
+CELLS := det_core det_mirror mode_ladder bias_ref comp_lo comp_hi logic_if
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIG := signoff/misdet.toml
+
+.PHONY: all netlist rtl test signoff loop clean
+
+all: netlist rtl loop
+
+netlist: $(NETLISTS)
+
+# xschem wants its own folder under HOME and loses netlists when many start in one second
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

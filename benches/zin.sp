@@ -1,0 +1,45 @@
+misdet input impedance, 2 to 6 GHz, mode 3 bias
+.include $ROOT/spice/misdet.spice
+
+* SUPPLY AND CONTROLS
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vhigh high 0 {vdd}
+rt0 high therm0 1k
+rt1 high therm1 1k
+rt2 high therm2 1k
+rt3 0 therm3 1k
+rt4 0 therm4 1k
+rt5 0 therm5 1k
+rt6 0 therm6 1k
+vref ref 0 1.0
+rdiv_top ref vref_hi 30k
+rdiv_mid vref_hi vref_lo 130k
+rdiv_bot vref_lo 0 40k
+
+* RF PORT: 50 ohm, then 1 nH with Q = 10 at 4 GHz (2.5 ohm)
+vport port 0 dc 0 ac 1
+rport port p1 50
+lser p1 p2 1n
+rser p2 rf 2.5
+
+xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd 0 misdet
+clo lo 0 3f
+chi hi 0 3f
+
+.control
+set num_threads=1
+ac lin 41 2e9 6e9
+let zin = v(rf) / ((v(p2) - v(rf)) / 2.5)
+let zmag = mag(zin)
+let cin = imag(1 / zin) / (2 * pi * real(frequency))
+let zmin = vecmin(zmag)
+let cmax = vecmax(real(cin)) * 1e15
+let cmin = vecmin(real(cin)) * 1e15
+echo "zmin_ohm = $&zmin"
+echo "cin_ff = $&cmax"
+echo "cin_least_ff = $&cmin"
+.endc
+.end

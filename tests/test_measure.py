@@ -1,0 +1,233 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CARRIER = 2.4e9
+STEP = 20e-12
+
+
+# SYNTHETIC RUNS
+
+def law(amplitude, low, high):
+    """Output that reads 0.2 V at low and 0.85 V at high, linear between."""
+    return 0.2 + 0.65 * (amplitude - low) / (high - low)
+
+
+def ramp_run(windows, span=0.06, settle=40e-9, ramp=60e-9, lag=0.0):
+    time, out, rf, mode = [], [], [], []
+    t = 0.0
+    for key, (low, high) in enumerate(windows):
+        start_amp = max(low - span, 0.0)
+        peak_amp = high + span
+        segment = 0.0
+        length = settle + 2 * ramp
+        while segment < length:
+            if segment < settle:
+                amp = start_amp
+            elif segment < settle + ramp:
+                amp = start_amp + (peak_amp - start_amp) * (segment - settle) / ramp
+            else:
+                amp = peak_amp - (peak_amp - start_amp) * (segment - settle - ramp) / ramp
+            seen = amp - lag if segment < settle + ramp else amp + lag
+            time.append(t)
+            rf.append(amp * math.sin(2 * math.pi * CARRIER * t))
+            out.append(law(seen, low, high))
+            mode.append(float(key))
+            t += STEP
+            segment += STEP
+    return time, out, rf, mode
+
+
+def write(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# KNOWN ANSWERS
+
+def test_windows_and_overlap_known():
+    windows = [(0.000, 0.090), (0.060, 0.120), (0.100, 0.170)]
+    time, out, rf, mode = ramp_run(windows)
+    found, overlap, low, high = measure.transfer(time, out, rf, mode, CARRIER, 20e-9)
+    assert found[1][0] == pytest.approx(0.060, abs=1.5e-3)
+    assert found[2][1] == pytest.approx(0.170, abs=1.5e-3)
+    assert overlap == pytest.approx(0.020, abs=2e-3)
+    assert high == pytest.approx(0.170, abs=1.5e-3)
+
+
+def test_lag_cancels_between_ramps():
+    windows = [(0.030, 0.090), (0.070, 0.140)]
+    time, out, rf, mode = ramp_run(windows, lag=0.010)
+    found, overlap, low, high = measure.transfer(time, out, rf, mode, CARRIER, 20e-9)
+    assert found[1][0] == pytest.approx(0.070, abs=1.5e-3)
+    assert overlap == pytest.approx(0.020, abs=2e-3)
+
+
+def test_output_above_window_floor_reads_lowest_amplitude():
+    time, out, rf, mode = ramp_run([(0.000, 0.090), (0.060, 0.120)], span=0.01)
+    out = [max(value, 0.3) if key == 0 else value for value, key in zip(out, mode)]
+    found, overlap, low, high = measure.transfer(time, out, rf, mode, CARRIER, 20e-9)
+    assert low == pytest.approx(0.0, abs=1e-3)
+
+
+def test_worst_overlap_in_either_order():
+    first_small = [(0.0, 0.070), (0.065, 0.150), (0.100, 0.200)]
+    last_small = [(0.0, 0.100), (0.060, 0.150), (0.145, 0.200)]
+    for windows in (first_small, last_small):
+        time, out, rf, mode = ramp_run(windows)
+        _, overlap, _, _ = measure.transfer(time, out, rf, mode, CARRIER, 20e-9)
+        assert overlap == pytest.approx(0.005, abs=2e-3)
+
+
+def test_chord_slope_known_and_sign():
+    time, out, rf, mode = ramp_run([(0.100, 0.165)])
+    slope, a_low, a_high = measure.chord(time, out, rf, CARRIER, 20e-9)
+    assert slope == pytest.approx(10.0, rel=0.03)
+    falling = [1.05 - value for value in out]
+    with pytest.raises(measure.MeasureError):
+        measure.chord(time, falling, rf, CARRIER, 20e-9)
+
+
+# BAD INPUT
+
+def test_window_not_reached_fails():
+    time, out, rf, mode = ramp_run([(0.0, 0.09), (0.06, 0.12)])
+    out = [min(value, 0.5) for value in out]
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(time, out, rf, mode, CARRIER, 20e-9)
+
+
+def test_missing_column_fails(tmp_path):
+    time, out, rf, mode = ramp_run([(0.0, 0.09), (0.06, 0.12)])
+    path = tmp_path / "run.txt"
+    write(path, ["time", "v(out)", "v(rf)"], [time, out, rf])
+    assert measure.main(["transfer", str(path), "--carrier", "2.4e9", "--settle", "20e-9"]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    time, out, rf, mode = ramp_run([(0.0, 0.09), (0.06, 0.12)])
+    path = tmp_path / "run.txt"
+    write(path, ["time", "v(out)", "v(rf)", "v(mode)"], [time, out, rf, mode])
+    with open(path, "a") as handle:
+        handle.write("1e-6 0.3 nan 1\n")
+    assert measure.main(["transfer", str(path), "--carrier", "2.4e9", "--settle", "20e-9"]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["slope", str(tmp_path / "none.txt"), "--carrier", "4e9", "--settle", "1e-8"]) == 1
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    time, out, rf, mode = ramp_run([(0.0, 0.09), (0.06, 0.12)])
+    path = tmp_path / "run.txt"
+    write(path, ["time", "v(out)", "v(rf)", "v(mode)"], [time, out, rf, mode])
+    assert measure.main(["transfer", str(path), "--carrier", "2.4e9", "--settle", "20e-9"]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["overlap_mv"]) == pytest.approx(30.0, abs=1.0)
+    assert float(figures["high_mv"]) == pytest.approx(120.0, abs=1.0)
+
+
+# WAKE-UP
+
+def wake_run(tau, final=0.5, release=100e-9, stop=1.6e-6, ripple=0.002):
+    time, out = [], []
+    t = 0.0
+    while t <= stop:
+        settled = final * (1 - math.exp(-(t - release) / tau)) if t > release else 0.0
+        time.append(t)
+        out.append(settled + ripple * math.sin(2 * math.pi * CARRIER * t))
+        t += STEP
+    return time, out
+
+
+def test_wake_known_time_constant():
+    time, out = wake_run(50e-9)
+    delay, final = measure.wake(time, out, 100e-9, CARRIER)
+    assert final == pytest.approx(0.5, rel=1e-3)
+    assert delay == pytest.approx(50e-9 * math.log(100), rel=0.03)
+
+
+def test_wake_worst_of_two_runs_in_either_order(tmp_path, capsys):
+    paths = []
+    for tau in (40e-9, 120e-9):
+        time, out = wake_run(tau)
+        path = tmp_path / f"w{len(paths)}.txt"
+        write(path, ["time", "v(out)"], [time, out])
+        paths.append(str(path))
+    for order in (paths, paths[::-1]):
+        assert measure.main(["wake", *order, "--carrier", "2.4e9", "--release", "100e-9"]) == 0
+        printed = capsys.readouterr().out
+        figures = dict(line.split(" = ") for line in printed.splitlines())
+        assert float(figures["wake_ns"]) == pytest.approx(120 * math.log(100), rel=0.03)
+
+
+def test_wake_unsettled_run_fails():
+    time, out = wake_run(600e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(time, out, 100e-9, CARRIER)
+
+
+def test_wake_dead_output_fails():
+    time, out = wake_run(50e-9, final=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(time, out, 100e-9, CARRIER)
+
+
+# MODE SEARCH
+
+def loop_run(valid_at, period=250e-9, stop=4e-6, step=1e-9):
+    """Clock of the given period, valid high over the given (start, end) spans."""
+    time, clock, valid = [], [], []
+    t = 0.0
+    while t <= stop:
+        phase = (t % period) / period
+        time.append(t)
+        clock.append(1.2 if phase < 0.5 else 0.0)
+        valid.append(1.2 if any(a <= t < b for a, b in valid_at) else 0.0)
+        t += step
+    return time, clock, valid
+
+
+def test_decisions_counted_to_held_valid():
+    # steps at 1.01 us and 2.51 us; valid rises after 3 and then 2 clock edges
+    time, clock, valid = loop_run([(1.76e-6, 2.51e-6), (3.01e-6, 4.1e-6)])
+    counts = measure.decisions(time, clock, valid, [1.01e-6, 2.51e-6], 0.6)
+    assert counts == [3, 2]
+
+
+def test_valid_that_drops_is_not_held():
+    time, clock, valid = loop_run([(1.26e-6, 1.51e-6), (2.01e-6, 4.1e-6)])
+    counts = measure.decisions(time, clock, valid, [1.01e-6], 0.6)
+    assert counts == [4]
+
+
+def test_step_without_valid_is_a_miss_and_worst_taken(tmp_path, capsys):
+    time, clock, valid = loop_run([(1.76e-6, 2.51e-6)])
+    path = tmp_path / "loop.txt"
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    assert measure.main(["loop", str(path), "--steps", "1.01e-6", "2.51e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["misses"] == "1"
+    assert figures["decisions"] == "3"
+    time, clock, valid = loop_run([(1.26e-6, 2.51e-6), (3.76e-6, 4.1e-6)])
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    assert measure.main(["loop", str(path), "--steps", "1.01e-6", "2.51e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["misses"] == "0"
+    assert figures["decisions"] == "5"
+
+
+def test_loop_without_steps_fails(tmp_path):
+    time, clock, valid = loop_run([(1.76e-6, 2.51e-6)])
+    path = tmp_path / "loop.txt"
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    assert measure.main(["loop", str(path)]) == 1
+    assert measure.main(["loop", str(path), "--steps", "9e-6"]) == 1
