@@ -7,11 +7,18 @@ CELLS := det_core det_mirror mode_ladder bias_ref comp_lo comp_hi logic_if
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/misdet.toml
 
-.PHONY: all netlist rtl test signoff loop clean
+.PHONY: all netlist rtl check test signoff loop clean
 
 all: netlist rtl loop
 
 netlist: $(NETLISTS)
+
+rtl: build/ctrl/misdet_ctrl_cosim.vvp
+
+# controller for d_cosim in the whole-macro benches
+build/ctrl/misdet_ctrl_cosim.vvp: rtl/misdet_ctrl.sv rtl/misdet_ctrl_cosim.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -o $@ -s misdet_ctrl_cosim rtl/misdet_ctrl_cosim.sv rtl/misdet_ctrl.sv
 
 # xschem wants its own folder under HOME and loses netlists when many start in one second
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -20,6 +27,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+check:
+	python3 -m pytest -q tests
+	bash tests/ctrl/run.sh
+
+signoff: netlist rtl
+	signoff run $(CONFIG)
+
+test: check signoff
+
+loop: netlist rtl
+	signoff sim $(CONFIG) loop --corner tt
 
 clean:
 	rm -rf build

@@ -82,7 +82,9 @@ def crossing(xs, ys, level, rising, pick_last=False):
 def segments(time, mode):
     groups = {}
     for i, value in enumerate(mode):
-        groups.setdefault(int(round(value)), []).append(i)
+        # rows on the edge between two modes belong to neither
+        if abs(value - round(value)) < 0.05:
+            groups.setdefault(int(round(value)), []).append(i)
     for key, rows in groups.items():
         if rows != list(range(rows[0], rows[-1] + 1)):
             raise MeasureError(f"mode {key} appears in more than one piece of the run")
@@ -229,6 +231,7 @@ def main(argv=None):
     parser.add_argument("data", nargs="+")
     parser.add_argument("--carrier", type=float, default=0.0)
     parser.add_argument("--steps", type=float, nargs="*", default=[])
+    parser.add_argument("--wakes", type=float, nargs="*", default=[])
     parser.add_argument("--level", type=float, default=0.6)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--release", type=float, default=0.0)
@@ -245,11 +248,14 @@ def main(argv=None):
             print(f"high_mv = {1e3 * high:.2f}")
         elif args.kind == "loop":
             time, clock, valid = read_columns(args.data[0], ["time", "v(clk)", "v(valid)"])
-            counts = decisions(time, clock, valid, args.steps, args.level)
-            for number, count in enumerate(counts):
-                print(f"step{number}_decisions = {-1 if count is None else count}")
-            held = [count for count in counts if count is not None]
-            print(f"misses = {counts.count(None)}")
+            events = sorted(args.steps + args.wakes)
+            counts = dict(zip(events, decisions(time, clock, valid, events, args.level)))
+            for number, start in enumerate(events):
+                kind = "wake" if start in args.wakes else "step"
+                count = counts[start]
+                print(f"{kind}{number}_decisions = {-1 if count is None else count}")
+            print(f"misses = {list(counts.values()).count(None)}")
+            held = [counts[start] for start in args.steps if counts[start] is not None]
             if held:
                 print(f"decisions = {max(held)}")
         elif args.kind == "wake":

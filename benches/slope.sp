@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(rf)
-tran 12p 820n 0 12p
+tran 15p 820n 0 15p
 wrdata slope.txt v(out) v(rf)
 .endc
 .end

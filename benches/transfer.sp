@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(rf) v(mode) v(xdut.iladder)
-tran 20p 4320n 0 20p
+tran 25p 4320n 0 25p
 meas tran foot_mode7_v find v(xdut.iladder) at=4300n
 wrdata transfer.txt v(out) v(rf) v(mode)
 .endc

@@ -42,12 +42,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 20p 1.6u 0 20p
+tran 25p 1.6u 0 25p
 wrdata wake_mode3.txt v(out)
 alterparam mode=7
 alterparam amp=275m
 reset
-tran 20p 1.6u 0 20p
+tran 25p 1.6u 0 25p
 wrdata wake_mode7.txt v(out)
 .endc
 .end

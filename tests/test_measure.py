@@ -231,3 +231,15 @@ def test_loop_without_steps_fails(tmp_path):
     write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
     assert measure.main(["loop", str(path)]) == 1
     assert measure.main(["loop", str(path), "--steps", "9e-6"]) == 1
+
+
+def test_wake_events_are_checked_but_not_counted(tmp_path, capsys):
+    # wake at 0.11 us with valid after 7 edges, step at 2.26 us with valid after 2
+    time, clock, valid = loop_run([(1.76e-6, 2.26e-6), (2.76e-6, 4.1e-6)])
+    path = tmp_path / "loop.txt"
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["wake0_decisions"] == "7"
+    assert figures["decisions"] == "2"
+    assert figures["misses"] == "0"

@@ -286,7 +286,7 @@ module misdet_ctrl_tb;
   // SEQUENCE
   initial begin
     int count;
-    int first_mode;
+    int held_mode;
     int seed;
     bit skip;
     logic [4:0] unknown_ports;
@@ -352,15 +352,12 @@ module misdet_ctrl_tb;
         settle(MOVED_LIMIT, count);
         load_nominal(to_mv);
         settle(FRESH_LIMIT, count);
-        first_mode = ABOVE;
-        for (int m = 7; m >= 0; m--)
-          if (holds(m)) first_mode = m;
         if (to_mv < window_low[0])
           check_result(BELOW, BELOW, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
         else if (to_mv > window_high[7])
           check_result(ABOVE, ABOVE, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
         else
-          check(count >= 1 && count <= FRESH_LIMIT && valid && holds(mode) && first_mode != ABOVE,
+          check(count >= 1 && count <= FRESH_LIMIT && valid && holds(mode),
                 $sformatf("%0d to %0d mV in %0d decisions", from_mv, to_mv, count));
       end
 
@@ -416,13 +413,13 @@ module misdet_ctrl_tb;
       load_nominal(5 + {$random(seed)} % 300);
       repeat ({$random(seed)} % 4) decision();
       if ({$random(seed)} % 8 == 0) begin
-        first_mode = mode;
+        held_mode = mode;
         pd = 1'b1;
         repeat ({$random(seed)} % 3) decision();
         #({$random(seed)} % 200 * 1ns);
         pd = 1'b0;
         repeat (WAKE_EDGES - 1) decision();
-        check(mode == first_mode, "random pd keeps the mode");
+        check(mode == held_mode, "random pd keeps the mode");
       end
       load_nominal(5 + {$random(seed)} % 300);
       settle(MOVED_LIMIT, count);

@@ -1,0 +1,69 @@
+misdet loop: whole macro with the controller under d_cosim, a wake, a 250 mV step, then a power-down released into a step down
+.include $ROOT/spice/misdet.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CLOCK
+* 4 MHz with 2 ns edges behind 1 kohm, squared by an inverter. The source is
+* inverted, so clk rises at 100 ns and every 250 ns after.
+vclk clk_src 0 pulse({vdd} 0 100n 2n 2n 123n 250n)
+rclk clk_src clk_gate 1k
+xclkp clk clk_gate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xclkn clk clk_gate 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xcwclk clk 0 cparasitic C=5f
+
+* RESET AND POWER-DOWN
+vrst rst_src 0 pwl(0 0 50n 0 52n {vdd})
+rrst rst_src rst_n 1k
+vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 152n 0 3600n 0 3602n {vdd} 3750n {vdd} 3752n 0)
+rpd pd_src pd 1k
+
+* THRESHOLDS, TAPS OF A DIVIDER FROM A 1.0 V REFERENCE
+vref ref 0 1.0
+rdiv_top ref vref_hi 30k
+rdiv_mid vref_hi vref_lo 130k
+rdiv_bot vref_lo 0 40k
+
+* RF PORT: 50 ohm, then 1 nH with Q = 10 at 2.4 GHz (1.5 ohm)
+* 25 mV, a step to 250 mV at 2.25 us, back to 25 mV at the release of the second power-down
+venv env 0 pwl(0 25m 2250n 25m 2252n 250m 3750n 250m 3752n 25m)
+bport port 0 v = v(env) * sin(2 * pi * 2.4e9 * time)
+rport port p1 50
+lser p1 p2 1n
+rser p2 rf 1.5
+
+* MACRO
+xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd 0 misdet
+
+* CONTROLLER
+* One threshold at half supply: a band between in_low and in_high reads as
+* unknown on every edge, and Icarus takes 0-x-1 as two rising edges.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
+.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/misdet_ctrl_cosim.vvp"]
+ain [clk rst_n pd lo hi] [clk_d rst_n_d pd_d lo_d hi_d] to_logic
+actrl [clk_d rst_n_d pd_d lo_d hi_d]
++ [mode2_d mode1_d mode0_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d valid_d over_d under_d]
++ ctrl_model
+atherm [therm0_d therm1_d therm2_d therm3_d therm4_d therm5_d therm6_d]
++ [therm0 therm1 therm2 therm3 therm4 therm5 therm6] to_analog
+
+* observation only, these bridges drive nothing
+aobserve [mode2_d mode1_d mode0_d valid_d over_d under_d]
++ [mode2 mode1 mode0 valid over under] to_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd)
+tran 25p 7250n 0 25p
+let mode_v = 4 * (v(mode2) gt 0.6) + 2 * (v(mode1) gt 0.6) + (v(mode0) gt 0.6)
+meas tran mode_wake find mode_v at=2240n
+meas tran mode_high find mode_v at=3590n
+meas tran mode_held find mode_v at=3740n
+meas tran mode_end find mode_v at=7240n
+wrdata loop.txt v(clk) v(valid) mode_v v(out)
+.endc
+.end
