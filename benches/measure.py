@@ -196,18 +196,19 @@ def edges(time, signal, level, rising=True):
     return found
 
 
-def decisions(time, clock, valid, steps, level):
-    """Decisions (rising clock edges) from each step to a valid that holds until the next step."""
+def decisions(time, clock, valid, steps, level, stops=()):
+    """Decisions (rising clock edges) from each step to a valid that holds until the next step or stop."""
     if not steps or any(b <= a for a, b in zip(steps, steps[1:])):
         raise MeasureError("steps must be given in increasing time")
-    if steps[-1] >= time[-1]:
+    if max(list(steps) + list(stops)) >= time[-1]:
         raise MeasureError("the run ends before the last step")
     clock_edges = edges(time, clock, level)
     if len(clock_edges) < 2:
         raise MeasureError("no clock in the run")
     counts = []
     for number, start in enumerate(steps):
-        end = steps[number + 1] if number + 1 < len(steps) else time[-1] + 1.0
+        later = [t for t in list(steps) + list(stops) if t > start]
+        end = min(later) if later else time[-1] + 1.0
         rows = [i for i, t in enumerate(time) if start <= t < end]
         held = None
         for i in rows:
@@ -232,6 +233,7 @@ def main(argv=None):
     parser.add_argument("--carrier", type=float, default=0.0)
     parser.add_argument("--steps", type=float, nargs="*", default=[])
     parser.add_argument("--wakes", type=float, nargs="*", default=[])
+    parser.add_argument("--stops", type=float, nargs="*", default=[])
     parser.add_argument("--level", type=float, default=0.6)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--release", type=float, default=0.0)
@@ -249,7 +251,7 @@ def main(argv=None):
         elif args.kind == "loop":
             time, clock, valid = read_columns(args.data[0], ["time", "v(clk)", "v(valid)"])
             events = sorted(args.steps + args.wakes)
-            counts = dict(zip(events, decisions(time, clock, valid, events, args.level)))
+            counts = dict(zip(events, decisions(time, clock, valid, events, args.level, args.stops)))
             for number, start in enumerate(events):
                 kind = "wake" if start in args.wakes else "step"
                 count = counts[start]

@@ -243,3 +243,10 @@ def test_wake_events_are_checked_but_not_counted(tmp_path, capsys):
     assert figures["wake0_decisions"] == "7"
     assert figures["decisions"] == "2"
     assert figures["misses"] == "0"
+
+
+def test_stop_ends_the_window_of_a_step():
+    # valid holds from 1.76 us until power-down at 2.51 us, then drops
+    time, clock, valid = loop_run([(1.76e-6, 2.51e-6)])
+    assert measure.decisions(time, clock, valid, [1.01e-6], 0.6) == [None]
+    assert measure.decisions(time, clock, valid, [1.01e-6], 0.6, stops=[2.51e-6]) == [3]
