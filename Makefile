@@ -7,7 +7,7 @@ CELLS := det_core det_mirror mode_ladder bias_ref comp_lo comp_hi logic_if
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/misdet.toml
 
-.PHONY: all netlist rtl check test signoff loop clean
+.PHONY: all netlist rtl check test signoff loop plots clean
 
 all: netlist rtl loop
 
@@ -39,6 +39,11 @@ test: check signoff
 
 loop: netlist rtl
 	signoff sim $(CONFIG) loop --corner tt
+
+# doc/transfer_tt.png is generated here and committed with its generator
+plots: netlist rtl
+	signoff sim $(CONFIG) transfer --corner tt --out build/plots
+	python3 doc/plots/transfer.py build/plots/spec/transfer/tt/transfer.txt doc/transfer_tt.png
 
 clean:
 	rm -rf build

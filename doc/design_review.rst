@@ -23,12 +23,12 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
      - Mean current at the window top 2 uA or less, Cc large against Cg.
-     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic: peak inversion coefficient 0.29 at tt, 0.56 at ss_cold, 0.19 at ff_hot (specific current taken where gm/Id falls to 0.618 of its maximum). slope: 9.63 V/V at tt, SLOPE_SS at ss_cold, SLOPE_FF at ff_hot. zin: Cin 7.9 fF or less.
+     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic: peak inversion coefficient 0.29 at tt, 0.56 at ss_cold, 0.19 at ff_hot (specific current taken where gm/Id falls to 0.618 of its maximum). slope: 9.63 V/V at tt, 11.23 V/V at ss_cold, 8.00 V/V at ff_hot. zin: Cin 7.9 fF or less.
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
      - Successive approximation with low and high bound registers, reset when they cross and after every decided cycle.
-     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 32850 checks. loop: DEC_TT decisions at tt, DEC_SS at ss_cold, DEC_FF at ff_hot after the 250 mV step.
+     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 32850 checks. loop: 5 decisions at tt, ss_cold and ff_hot after the 250 mV step (the first samples the output before the step), and no miss.
    * - DR4
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
@@ -43,12 +43,12 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ss_cold, wake in mode 3. Reference, gate bias and output settle one after another in 1.06 to 1.16 us.
      - high
      - Wake budget set at ss_cold, Rl Cf 12 ns at tt, gate time constant Rb (Cc + Cg) near 8 ns, bench in modes 3 and 7.
-     - wake: 389 ns at tt, WAKE_SS at ss_cold, WAKE_FF at ff_hot, worst of modes 3 and 7.
+     - wake: 389 ns at tt, 597 ns at ss_cold, 250 ns at ff_hot, worst of modes 3 and 7.
    * - DR7
      - ss_cold, a held mode low in its window. Blanking of four cycles ends before the output has settled and the held mode is lost.
      - medium
      - Synchronised pd release and five cycles of blanking.
-     - Controller testbench: mode held across pd with the clock running or stopped. loop: held mode HELD_TT during the second power-down at tt.
+     - Controller testbench: mode held across pd with the clock running or stopped. loop: the mode stays 7 through the second power-down, and the search after the wake starts from it, at tt, ss_cold and ff_hot.
    * - DR8
      - ss_cold, a step from 25 to 250 mV with Rl Cf = 48 ns leaves 7% of the step at the sample, so valid rises on the wrong mode.
      - medium

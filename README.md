@@ -23,25 +23,29 @@ M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resist
 
 ## Results
 
-Runs of `signoff sim signoff/misdet.toml BENCH --corner CORNER` on the schematics (`make netlist rtl` first). The model, the layout and the controller's flow are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI (its spec/table.md and values.csv), on the schematics. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl`. The model, the layout and the controller's flow are not built yet, and their rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.63 V/V | RESULT_SLOPE_SS | RESULT_SLOPE_FF | slope |
+| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.63 V/V | 11.23 V/V | 8.00 V/V | slope |
 | Chord slope, 8 mismatch samples at tt | 6 V/V or more | 9.56 V/V least | | | slope |
-| Input impedance, 2 to 6 GHz | 800 ohm or more | 3454 ohm | RESULT_ZIN_SS | RESULT_ZIN_FF | zin |
-| Input capacitance | 30 fF or less | 7.8 fF | RESULT_CIN_SS | RESULT_CIN_FF | zin |
-| Wake-up, modes 3 and 7 | 1000 ns or less | 389 ns | RESULT_WAKE_SS | RESULT_WAKE_FF | wake |
-| Decisions after a 250 mV step | 8 or fewer | RESULT_DEC_TT | RESULT_DEC_SS | RESULT_DEC_FF | loop |
-| Steps that end without a valid mode | 0 | RESULT_MISS_TT | RESULT_MISS_SS | RESULT_MISS_FF | loop |
+| Input impedance, 2 to 6 GHz | 800 ohm or more | 3454 ohm | 3490 ohm | 3421 ohm | zin |
+| Input capacitance | 30 fF or less | 7.8 fF | 7.6 fF | 7.9 fF | zin |
+| Wake-up, modes 3 and 7 | 1000 ns or less | 389 ns | 597 ns | 250 ns | wake |
+| Decisions after a 250 mV step | 8 or fewer | 5 | 5 | 5 | loop |
+| Steps that end without a valid mode | 0 | 0 | 0 | 0 | loop |
 | Least overlap of adjacent modes | 10 mV or more | 41.6 mV | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0 mV | | | transfer |
 | Highest amplitude covered | 250 mV or more | 282.7 mV | | | transfer |
-| Active power | 100 uW or less | RESULT_PWR_TT | | | supply |
+| Active power | 100 uW or less | 39.6 uW | | | supply |
 | Power-down current, 400 mV on rf | 100 nA or less | | | 42.2 nA | supply |
-| Reference start-up ratio | 0.95 to 1.05 | 1.000 | RESULT_START_SS | RESULT_START_FF | start |
+| Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
 
 Stretch: the chord slope reaches 9.63 V/V at tt against 12 V/V.
+
+![Transfer curves](doc/transfer_tt.png)
+
+The curves above are the transfer bench at tt on the schematics, drawn by `make plots` (doc/plots/transfer.py). Each mode is ramped up and then down at 0.5 mV/ns, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
 
 ## Pins
 
@@ -73,6 +77,8 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, ngspice 45 with d_
 - `make test` runs the tests and the sign-off as CI does (`make check`, then `signoff run signoff/misdet.toml`).
 
 `make check` runs the tests of the bench measurements (tests/test_measure.py) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make check`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+A whole `signoff run` took 28 minutes on 8 cores, planted faults included. The longest benches are the loop (18 to 21 minutes a corner when all benches share the cores), the transfer (9 minutes), the wake-up (7 to 8 minutes a corner) and the slope (3 to 4 minutes a run, eleven runs with the mismatch samples). Each bench's `minutes` in signoff/misdet.toml is about twice its measured time.
 
 ## Layout of the repository
 
