@@ -77,7 +77,7 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
    * - S1
      - ff_hot, power-down. Some 16 flops of the controller leak 160 nA to 1.6 uA, above the whole limit.
      - high
-     - Not built yet. The controller's cells join the supply bench once the flow exists.
+     - Held. A scratch run of the kit's sg13g2_dfrbp_1 at ff_hot gave 26 nA for one flop (mean of two states), so the 19 flops of the controller would draw about 500 nA. Not built yet: the controller needs a supply switched off in power-down, with the mode kept in a few low-leakage latches on vdd. This goes with the flow.
      - Listed in signoff/pending (controller_cells_in_supply).
    * - S2
      - ff_hot, mode 7. A 2 uA window top needs IB0 near 30 nA, which the 0.13 um nMOS reaches near Vgs = 0, so the ladder's sink has no headroom.
@@ -87,5 +87,5 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
    * - S3
      - A decision clock left running in power-down switches more charge than 100 nA pays for.
      - medium
-     - The controller gates its clock at the root while pd is high, with a latch-based gate. Only the synchroniser and the gate see the clock in pd.
+     - Held in part. The controller gates its clock at the root while pd is high, with a latch-based gate, so only the two synchroniser flops and the gate see the clock. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock still drew 70 nA at ff_hot, so the clock must also stop at the macro's edge in power-down. This goes with the switched supply of S1.
      - Controller testbench runs pd with the clock running and stopped. The supply bench does not yet hold the controller's cells (S1).
