@@ -23,7 +23,7 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
      - Mean current at the window top 2 uA or less, Cc large against Cg.
-     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic: peak inversion coefficient 0.29 at tt, 0.56 at ss_cold, 0.19 at ff_hot (specific current taken where gm/Id falls to 0.618 of its maximum). slope: 9.63 V/V at tt, 11.23 V/V at ss_cold, 8.00 V/V at ff_hot. zin: Cin 7.9 fF or less.
+     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic (project row peak_inversion, 0.3 or less): 0.29 at tt, 0.19 at ff_hot, and 0.56 at ss_cold, which is open in signoff/pending. The specific current is taken where gm/Id falls to 0.618 of its maximum. slope: 9.63 V/V at tt, 11.23 V/V at ss_cold, 8.00 V/V at ff_hot. zin: Cin 7.9 fF or less.
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
