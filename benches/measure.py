@@ -65,16 +65,22 @@ def envelope(time, signal, period):
     return result
 
 
-def crossing(xs, ys, level, rising, pick_last=False):
-    """Value of x where y crosses level; None when it never does."""
-    found = None
+def crossings(xs, ys, level, rising):
+    """Values of x where y crosses level in the given direction, interpolated."""
+    found = []
     for i in range(1, len(ys)):
         a, b = ys[i - 1], ys[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            found = xs[i - 1] + (level - a) * (xs[i] - xs[i - 1]) / (b - a)
-            if not pick_last:
-                return found
+            found.append(xs[i - 1] + (level - a) * (xs[i] - xs[i - 1]) / (b - a))
     return found
+
+
+def crossing(xs, ys, level, rising, pick_last=False):
+    """First (or last) value of x where y crosses level; None when it never does."""
+    found = crossings(xs, ys, level, rising)
+    if not found:
+        return None
+    return found[-1] if pick_last else found[0]
 
 
 # WINDOWS
@@ -187,22 +193,13 @@ def wake(time, out, release, carrier, band=0.01, tail=100e-9):
 
 # MODE SEARCH
 
-def edges(time, signal, level, rising=True):
-    found = []
-    for i in range(1, len(signal)):
-        a, b = signal[i - 1], signal[i]
-        if (rising and a < level <= b) or (not rising and a >= level > b):
-            found.append(time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a))
-    return found
-
-
 def decisions(time, clock, valid, steps, level, stops=()):
     """Decisions (rising clock edges) from each step to a valid that holds until the next step or stop."""
     if not steps or any(b <= a for a, b in zip(steps, steps[1:])):
         raise MeasureError("steps must be given in increasing time")
     if max(list(steps) + list(stops)) >= time[-1]:
         raise MeasureError("the run ends before the last step")
-    clock_edges = edges(time, clock, level)
+    clock_edges = crossings(time, clock, level, True)
     if len(clock_edges) < 2:
         raise MeasureError("no clock in the run")
     counts = []

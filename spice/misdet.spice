@@ -1,6 +1,6 @@
 * misdet macro: detector path, mode ladder, reference, window comparators and logic buffers
 * Wire loads are estimates from the floorplan (about 0.1 fF per um on Metal2) until extraction.
-* The comparators carry their own loads on itail and y.
+* The comparators carry their own loads on itail and y, and logic_if on pd, pd_b, therm and lo, hi.
 
 .subckt misdet rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd vss
 
@@ -25,14 +25,5 @@ xw_g_rep g_rep vss cparasitic c=6f
 xw_iladder iladder vss cparasitic c=4f
 xw_vcas vcas vss cparasitic c=4f
 xw_vsrc vsrc vss cparasitic c=4f
-xw_pd pd_i vss cparasitic c=15f
-xw_pd_b pd_b_i vss cparasitic c=8f
-xw_therm0 therm_i0 vss cparasitic c=5f
-xw_therm1 therm_i1 vss cparasitic c=5f
-xw_therm2 therm_i2 vss cparasitic c=5f
-xw_therm3 therm_i3 vss cparasitic c=5f
-xw_therm4 therm_i4 vss cparasitic c=5f
-xw_therm5 therm_i5 vss cparasitic c=5f
-xw_therm6 therm_i6 vss cparasitic c=5f
 
 .ends misdet
