@@ -23,7 +23,7 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
      - Mean current at the window top 2 uA or less, Cc large against Cg.
-     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic (project row peak_inversion, 0.3 or less): 0.29 at tt, 0.19 at ff_hot, and 0.56 at ss_cold, which is open in signoff/pending. The specific current is taken where gm/Id falls to 0.618 of its maximum. slope: 9.63 V/V at tt, 11.23 V/V at ss_cold, 8.00 V/V at ff_hot. zin: Cin 7.9 fF or less.
+     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic (project row peak_inversion, 0.3 or less): 0.29 at tt, 0.19 at ff_hot, and 0.56 at ss_cold, which is open in signoff/pending. The specific current is taken where gm/Id falls to 0.618 of its maximum. slope: 9.69 V/V at tt, 11.20 V/V at ss_cold, 7.94 V/V at ff_hot. zin: Cin 7.9 fF or less.
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
@@ -33,7 +33,7 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
      - pd header in series with the mirror's sources.
-     - supply: 42.2 nA at ff_hot with 400 mV on rf.
+     - supply: 41.9 nA at ff_hot with 400 mV on rf.
    * - DR5
      - The ladder sinks iladder from g_rep, so the replica carries irep - iladder and V0 halves.
      - medium
@@ -43,7 +43,7 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ss_cold, wake in mode 3. Reference, gate bias and output settle one after another in 1.06 to 1.16 us.
      - high
      - Wake budget set at ss_cold, Rl Cf 12 ns at tt, gate time constant Rb (Cc + Cg) near 8 ns, bench in modes 3 and 7.
-     - wake: 389 ns at tt, 597 ns at ss_cold, 250 ns at ff_hot, worst of modes 3 and 7.
+     - wake: 388 ns at tt, 591 ns at ss_cold, 249 ns at ff_hot, worst of modes 3 and 7.
    * - DR7
      - ss_cold, a held mode low in its window. Blanking of four cycles ends before the output has settled and the held mode is lost.
      - medium

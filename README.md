@@ -27,21 +27,21 @@ Figures from `signoff run signoff/misdet.toml` in CI (its spec/table.md and valu
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.63 V/V | 11.23 V/V | 8.00 V/V | slope |
-| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 9.56 V/V least | | | slope |
+| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.69 V/V | 11.20 V/V | 7.94 V/V | slope |
+| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 9.55 V/V least | | | slope |
 | Input impedance, 2 to 6 GHz | 800 ohm or more | 3454 ohm | 3490 ohm | 3421 ohm | zin |
 | Input capacitance | 30 fF or less | 7.8 fF | 7.6 fF | 7.9 fF | zin |
-| Wake-up, modes 3 and 7 | 1000 ns or less | 389 ns | 597 ns | 250 ns | wake |
+| Wake-up, modes 3 and 7 | 1000 ns or less | 388 ns | 591 ns | 249 ns | wake |
 | Decisions after a 250 mV step | 8 or fewer | 5 | 5 | 5 | loop |
 | Steps that end without a valid mode | 0 | 0 | 0 | 0 | loop |
-| Least overlap of adjacent modes | 10 mV or more | 41.6 mV | | | transfer |
+| Least overlap of adjacent modes | 10 mV or more | 41.7 mV | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0 mV | | | transfer |
 | Highest amplitude covered | 250 mV or more | 282.7 mV | | | transfer |
 | Active power | 100 uW or less | 39.6 uW | | | supply |
-| Power-down current, 400 mV on rf | 100 nA or less | | | 42.2 nA | supply |
+| Power-down current, 400 mV on rf | 100 nA or less | | | 41.9 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
 
-Stretch: the chord slope reaches 9.63 V/V at tt against 12 V/V.
+Stretch: the chord slope reaches 9.69 V/V at tt against 12 V/V.
 
 ![Transfer curves](doc/transfer_tt.png)
 
