@@ -1,4 +1,4 @@
-misdet loop: whole macro with the controller under d_cosim, a wake, a 250 mV step, then a power-down released into a step down
+misdet loop: whole macro with the controller under d_cosim, a wake into a search, a 250 mV step, then a power-down held at 250 mV
 .include $ROOT/spice/misdet.spice
 
 * SUPPLY
@@ -16,7 +16,7 @@ xcwclk clk 0 cparasitic C=5f
 * RESET AND POWER-DOWN
 vrst rst_src 0 pwl(0 0 50n 0 52n {vdd})
 rrst rst_src rst_n 1k
-vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 152n 0 3600n 0 3602n {vdd} 3750n {vdd} 3752n 0)
+vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 152n 0 3450n 0 3452n {vdd} 3650n {vdd} 3652n 0)
 rpd pd_src pd 1k
 
 * THRESHOLDS, TAPS OF A DIVIDER FROM A 1.0 V REFERENCE
@@ -26,8 +26,9 @@ rdiv_mid vref_hi vref_lo 130k
 rdiv_bot vref_lo 0 40k
 
 * RF PORT: 50 ohm, then 1 nH with Q = 10 at 2.4 GHz (1.5 ohm)
-* 25 mV, a step to 250 mV at 2.25 us, back to 25 mV at the release of the second power-down
-venv env 0 pwl(0 25m 2250n 25m 2252n 250m 3750n 250m 3752n 25m)
+* 150 mV from the start, so the first wake needs a search from mode 0; the step to 250 mV comes
+* after that search has ended, and 250 mV is held through the second power-down.
+venv env 0 pwl(0 150m 2450n 150m 2452n 250m)
 bport port 0 v = v(env) * sin(2 * pi * 2.4e9 * time)
 rport port p1 50
 lser p1 p2 1n
@@ -55,15 +56,18 @@ aobserve [mode2_d mode1_d mode0_d valid_d over_d under_d]
 
 .control
 set num_threads=1
+* The bridges and the controller are XSPICE 'A' devices, for which ngspice drops trtol to 1 and the
+* carrier then takes 25 ps steps. The same trtol as the other benches halves the run.
+set xtrtol=20
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd)
-tran 25p 7250n 0 25p
+tran 80p 5250n 0 80p
 let mode_v = 4 * (v(mode2) gt 0.6) + 2 * (v(mode1) gt 0.6) + (v(mode0) gt 0.6)
-meas tran mode_wake find mode_v at=2240n
-meas tran mode_high find mode_v at=3590n
-meas tran mode_held find mode_v at=3740n
-meas tran mode_end find mode_v at=7240n
+meas tran mode_wake find mode_v at=2440n
+meas tran mode_high find mode_v at=3440n
+meas tran mode_held find mode_v at=3640n
+meas tran mode_end find mode_v at=5240n
 wrdata loop.txt v(clk) v(valid) mode_v v(out)
 .endc
 .end

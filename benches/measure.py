@@ -231,6 +231,8 @@ def main(argv=None):
     parser.add_argument("--steps", type=float, nargs="*", default=[])
     parser.add_argument("--wakes", type=float, nargs="*", default=[])
     parser.add_argument("--stops", type=float, nargs="*", default=[])
+    parser.add_argument("--holds", type=float, nargs="*", default=[])
+    parser.add_argument("--blank", type=int, default=None)
     parser.add_argument("--level", type=float, default=0.6)
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--release", type=float, default=0.0)
@@ -257,6 +259,17 @@ def main(argv=None):
             held = [counts[start] for start in args.steps if counts[start] is not None]
             if held:
                 print(f"decisions = {max(held)}")
+            if args.wakes or args.holds:
+                if args.blank is None:
+                    raise MeasureError("wakes and holds need --blank, the edges blanked after a release")
+                if any(start not in args.wakes for start in args.holds):
+                    raise MeasureError("every hold must also be given as a wake")
+                first = counts[min(args.wakes)]
+                print(f"wake_search_decisions = {-1 if first is None else first - args.blank}")
+            if args.holds:
+                # the kept mode is right only if the first decision after the release is already valid
+                kept = all(counts[start] == args.blank + 1 for start in args.holds)
+                print(f"release_valid = {int(kept)}")
         elif args.kind == "wake":
             worst = None
             for number, path in enumerate(args.data):

@@ -7,7 +7,7 @@ vramp ramp_src 0 pwl(0 0 {ramp_time} {vdd})
 rramp ramp_src vdd_ramp 10
 rpd_ramp pd_ramp 0 10k
 rpdb_ramp vdd_ramp pd_b_ramp 10k
-xramp vdd_ramp pd_ramp pd_b_ramp irep_ramp iladder_ramp vcas_ramp itail_lo_ramp itail_hi_ramp 0 bias_ref
+xramp vdd_ramp pd_ramp pd_b_ramp irep_ramp iladder_ramp vcas_ramp itail_lo_ramp itail_hi_ramp 0 sink_ramp sink_ramp bias_ref
 
 * FIXED SUPPLY
 vfixed fixed_src 0 {vdd}
@@ -18,14 +18,14 @@ rfixed fixed_src vdd_fixed 10
 * alone does not prove the start-up. This copy begins in that state at full supply, with no edge to move it.
 rpd_zero pd_zero 0 10k
 rpdb_zero vdd_fixed pd_b_zero 10k
-xzero vdd_fixed pd_zero pd_b_zero irep_zero iladder_zero vcas_zero itail_lo_zero itail_hi_zero 0 bias_ref
+xzero vdd_fixed pd_zero pd_b_zero irep_zero iladder_zero vcas_zero itail_lo_zero itail_hi_zero 0 sink_zero sink_zero bias_ref
 .ic v(xzero.ngate)=0 v(xzero.stack)=0 v(xzero.pgate)={vdd} v(xzero.started)=0
 
 * START FROM ABOVE
 * The core gates begin well above the operating point, so this copy settles from a high current.
 rpd_above pd_above 0 10k
 rpdb_above vdd_fixed pd_b_above 10k
-xabove vdd_fixed pd_above pd_b_above irep_above iladder_above vcas_above itail_lo_above itail_hi_above 0 bias_ref
+xabove vdd_fixed pd_above pd_b_above irep_above iladder_above vcas_above itail_lo_above itail_hi_above 0 sink_above sink_above bias_ref
 .ic v(xabove.ngate)=0.6 v(xabove.stack)=0.9 v(xabove.pgate)=0.3
 
 * LOADS

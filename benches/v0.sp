@@ -6,13 +6,10 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vpd pd_src 0 0
 rpd pd_src pd 1k
-rt0 0 therm0 1k
-rt1 0 therm1 1k
-rt2 0 therm2 1k
-rt3 0 therm3 1k
-rt4 0 therm4 1k
-rt5 0 therm5 1k
-rt6 0 therm6 1k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pd_b 1k
+.param mode=0
+.include $ROOT/benches/selects.inc
 vref ref 0 1.0
 rdiv_top ref vref_hi 30k
 rdiv_mid vref_hi vref_lo 130k
@@ -21,7 +18,8 @@ rdiv_bot vref_lo 0 40k
 * RF PORT terminated, no carrier
 rport rf 0 50
 
-xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd 0 misdet
+xdut rf out vref_lo vref_hi pd pd_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 lo hi vdd 0 sink sink misdet_path
 clo lo 0 3f
 chi hi 0 3f
 
@@ -35,5 +33,8 @@ meas tran vsrc_v avg v(xdut.vsrc) from=1.8u to=2u
 meas tran g_rep_v avg v(xdut.g_rep) from=1.8u to=2u
 meas tran vcas_v avg v(xdut.vcas) from=1.8u to=2u
 meas tran d_v avg v(xdut.d) from=1.8u to=2u
+* mean step of the seven ladder segments, which sets the spacing of the mode windows
+let step_mv = 1000 * (g_rep_v - foot_v) / 7
+echo "step_mv = $&step_mv"
 .endc
 .end

@@ -7,21 +7,9 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_src pd 1k
-vhigh high 0 {vdd}
-rt0 t0 therm0 1k
-rt1 t1 therm1 1k
-rt2 t2 therm2 1k
-rt3 t3 therm3 1k
-rt4 t4 therm4 1k
-rt5 t5 therm5 1k
-rt6 t6 therm6 1k
-vt0 t0 0 {mode > 0 ? vdd : 0}
-vt1 t1 0 {mode > 1 ? vdd : 0}
-vt2 t2 0 {mode > 2 ? vdd : 0}
-vt3 t3 0 {mode > 3 ? vdd : 0}
-vt4 t4 0 {mode > 4 ? vdd : 0}
-vt5 t5 0 {mode > 5 ? vdd : 0}
-vt6 t6 0 {mode > 6 ? vdd : 0}
+vpdb pdb_src 0 pwl(0 0 100n 0 101n {vdd})
+rpdb pdb_src pd_b 1k
+.include $ROOT/benches/selects.inc
 vref ref 0 1.0
 rdiv_top ref vref_hi 30k
 rdiv_mid vref_hi vref_lo 130k
@@ -33,7 +21,8 @@ rport port p1 50
 lser p1 p2 1n
 rser p2 rf 1.5
 
-xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd 0 misdet
+xdut rf out vref_lo vref_hi pd pd_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 lo hi vdd 0 sink sink misdet_path
 clo lo 0 3f
 chi hi 0 3f
 
@@ -42,12 +31,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 25p 1.6u 0 25p
+tran 50p 1.15u 0 50p
 wrdata wake_mode3.txt v(out)
 alterparam mode=7
 alterparam amp=275m
 reset
-tran 25p 1.6u 0 25p
+tran 50p 1.15u 0 50p
 wrdata wake_mode7.txt v(out)
 .endc
 .end

@@ -14,7 +14,8 @@ module misdet_ctrl (
   output logic       under
 );
 
-  localparam logic [2:0] BLANK_CYCLES = 3'd5;
+  localparam logic [2:0] BLANK_CYCLES = 3'd5;   // from the release, synchroniser included
+  localparam logic [2:0] SYNC_CYCLES  = 3'd2;
   localparam logic [2:0] MODE_LOW     = 3'd0;
   localparam logic [2:0] MODE_HIGH    = 3'd7;
 
@@ -69,10 +70,13 @@ module misdet_ctrl (
     end
 
   // WAKE BLANKING
+  // The gated clock starts only after the synchroniser's two cycles, so the
+  // count starts there and the first decision comes on the sixth edge after
+  // the release, 1.25 us after pd falls.
   assign blanking = blank_count != BLANK_CYCLES;
 
   always_ff @(posedge gated_clk or posedge sleep)
-    if (sleep)         blank_count <= 3'd0;
+    if (sleep)         blank_count <= SYNC_CYCLES;
     else if (blanking) blank_count <= blank_count + 3'd1;
 
   // SEARCH

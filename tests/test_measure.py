@@ -238,9 +238,10 @@ def test_wake_events_are_checked_but_not_counted(tmp_path, capsys):
     time, clock, valid = loop_run([(1.76e-6, 2.26e-6), (2.76e-6, 4.1e-6)])
     path = tmp_path / "loop.txt"
     write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
-    assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6"]) == 0
+    assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6", "--blank", "5"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["wake0_decisions"] == "7"
+    assert figures["wake_search_decisions"] == "2"
     assert figures["decisions"] == "2"
     assert figures["misses"] == "0"
 
@@ -250,3 +251,34 @@ def test_stop_ends_the_window_of_a_step():
     time, clock, valid = loop_run([(1.76e-6, 2.51e-6)])
     assert measure.decisions(time, clock, valid, [1.01e-6], 0.6) == [None]
     assert measure.decisions(time, clock, valid, [1.01e-6], 0.6, stops=[2.51e-6]) == [3]
+
+
+def test_release_valid_only_on_the_first_decision(tmp_path, capsys):
+    # release at 0.11 us: valid after 6 edges is the first decision, after 7 it is not
+    path = tmp_path / "loop.txt"
+    arguments = ["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6", "--holds", "0.11e-6", "--blank", "5"]
+    for valid_from, expected in ((1.51e-6, "1"), (1.76e-6, "0")):
+        time, clock, valid = loop_run([(valid_from, 2.26e-6), (2.76e-6, 4.1e-6)])
+        write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+        assert measure.main(arguments) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert figures["release_valid"] == expected
+
+
+def test_release_without_valid_is_not_kept(tmp_path, capsys):
+    time, clock, valid = loop_run([(2.76e-6, 4.1e-6)])
+    path = tmp_path / "loop.txt"
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    arguments = ["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6", "--holds", "0.11e-6", "--blank", "5"]
+    assert measure.main(arguments) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["release_valid"] == "0"
+    assert figures["wake_search_decisions"] == "-1"
+
+
+def test_holds_need_blank_and_a_wake(tmp_path):
+    time, clock, valid = loop_run([(1.51e-6, 2.26e-6), (2.76e-6, 4.1e-6)])
+    path = tmp_path / "loop.txt"
+    write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
+    assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6", "--holds", "0.11e-6"]) == 1
+    assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--holds", "0.11e-6", "--blank", "5"]) == 1

@@ -6,7 +6,7 @@ module misdet_ctrl_tb;
   localparam int  AMPLITUDE_MV  = 150;
   localparam int  FRESH_LIMIT   = 4;       // decisions from a held mode
   localparam int  MOVED_LIMIT   = 6;       // a move during a search costs two more at most
-  localparam int  WAKE_EDGES    = 8;       // two synchroniser edges, five blanked, one decision
+  localparam int  WAKE_EDGES    = 6;       // five blanked from the release, synchroniser included, one decision
   localparam int  MESSAGE_LIMIT = 40;
   localparam int  ABOVE         = 8;       // set index for an amplitude above every window
   localparam int  BELOW         = -1;      // set index for an amplitude below every window
@@ -373,6 +373,21 @@ module misdet_ctrl_tb;
     power_cycle(5, 0, 1'b0, 124ns);
     power_cycle(5, 0, 1'b0, 126ns);
     power_cycle(5, 0, 1'b0, 249ns);
+
+    // step down to the lowest window during power-down
+    load_nominal(250);
+    settle(MOVED_LIMIT, count);
+    held_mode = mode;
+    check(valid && held_mode >= 6, "250 mV found before the power-down");
+    pd = 1'b1;
+    repeat (2) decision();
+    load_nominal(25);
+    repeat (2) decision();
+    wake_edge(40ns, 0, WAKE_EDGES + 2, count);
+    check(count == WAKE_EDGES && mode != held_mode && !valid,
+          "first decision after the release leaves the held mode");
+    settle(FRESH_LIMIT, count);
+    check(count != 0 && valid && mode == 3'd0, "25 mV after the release ends in mode 0");
 
     // pd pulses short of a cycle, in the low and the high phase
     start_at(6);
