@@ -57,12 +57,13 @@ aobserve [mode2_d mode1_d mode0_d valid_d over_d under_d]
 .control
 set num_threads=1
 * The bridges and the controller are XSPICE 'A' devices, for which ngspice drops trtol to 1 and the
-* carrier then takes 25 ps steps. The same trtol as the other benches halves the run.
-set xtrtol=20
+* carrier then takes 25 ps steps. With xtrtol 50 and 100 ps steps the decisions at tt and ff_hot were
+* those of xtrtol 20 and 80 ps, in half the time.
+set xtrtol=50
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd)
-tran 80p 5250n 0 80p
+tran 100p 5250n 0 100p
 let mode_v = 4 * (v(mode2) gt 0.6) + 2 * (v(mode1) gt 0.6) + (v(mode0) gt 0.6)
 meas tran mode_wake find mode_v at=2440n
 meas tran mode_high find mode_v at=3440n
