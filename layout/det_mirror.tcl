@@ -59,40 +59,48 @@ set y_vss -89.0
 set x_vss 37.0
 
 # MIRROR ROW
-# Units at the 4.5 um pitch: dummy O1 O2 MD O3 O4 dummy, each two 4 um fingers.
+# Units at the 4.5 um pitch: dummy O1 O2 MD O3 O4 dummy, each two fingers of finger_w by finger_l.
 # Gates leave upwards to d, sources and drains downwards to the buses.
+set finger_w 2.0
+set finger_l 0.6
+set half_w [expr {$finger_w / 2.0}]
 set names {MDUM1 MO1 MO2 MD MO3 MO4 MDUM2}
 set roles {dummy out out diode out out dummy}
 set pitch 4.5
 set y_d_low -5.4
 for {set k 0} {$k < 7} {incr k} {
     set x [expr {2.25 + $pitch * $k}]
-    place [lindex $names $k] sg13_lv_pmos $x 0 w 4 l 1.2 nf 2 guard 0 botc 0
+    place [lindex $names $k] sg13_lv_pmos $x 0 w $finger_w l $finger_l nf 2 guard 0 botc 0
     set role [lindex $roles $k]
-    set gate [expr {$x - 0.79}]
-    set drains [list [expr {$x - 1.58}] [expr {$x + 1.58}]]
+    set gate [expr {$x - $finger_l / 2.0 - 0.19}]
+    set reach [expr {$finger_l + 0.38}]
+    set drains [list [expr {$x - $reach}] [expr {$x + $reach}]]
+    set y_head [expr {$half_w + 0.22}]
 
-    # gate heads joined, then up on the head's own Metal2
-    paint_area m1 [expr {$x - 1.33}] 2.115 [expr {$x + 1.33}] 2.325
+    # gate heads joined on Metal1; the right head's own Metal2 is under the minimum area, so it gets a stub
+    paint_area m1 [expr {$x - $finger_l - 0.13}] [expr {$y_head - 0.105}] [expr {$x + $finger_l + 0.13}] [expr {$y_head + 0.105}]
+    set right_head [expr {$x + $finger_l / 2.0 + 0.19}]
+    paint_area m2 [expr {$right_head - 0.1}] [expr {$y_head - 0.1}] [expr {$right_head + 0.1}] [expr {$y_head + 0.8}]
 
     if {$role eq "dummy"} {
         # gate, source and drains all on vdd
-        vwire m2 $gate 2.22 $y_tap
+        vwire m2 $gate $y_head $y_tap
         via12 $gate $y_tap
-        paint_area m1 [expr {$x - 1.73}] -2.6 [expr {$x + 1.73}] -1.8
+        set y_foot [expr {-$half_w - 0.6}]
+        paint_area m1 [expr {$x - $reach - 0.15}] $y_foot [expr {$x + $reach + 0.15}] [expr {-$half_w + 0.2}]
         set outside [expr {$k == 0 ? $x - 2.45 : $x + 2.45}]
-        paint_area m1 [expr {min($outside, $x) - 0.15}] -2.6 [expr {max($outside, $x) + 0.15}] -2.3
-        vwire m1 $outside -2.6 $y_tap
+        paint_area m1 [expr {min($outside, $x) - 0.15}] $y_foot [expr {max($outside, $x) + 0.15}] [expr {$y_foot + 0.3}]
+        vwire m1 $outside $y_foot $y_tap
         continue
     }
 
-    vwire m2 $gate 2.22 $y_d
+    vwire m2 $gate $y_head $y_d
     via23 $gate $y_d
-    vwire m2 $x -1.9 $y_vhead 0.2
+    vwire m2 $x [expr {-$half_w + 0.1}] $y_vhead 0.2
     via23 $x $y_vhead
     foreach column $drains {
         set end [expr {$role eq "diode" ? $y_d_low : $y_out}]
-        vwire m2 $column -1.9 $end 0.2
+        vwire m2 $column [expr {-$half_w + 0.1}] $end 0.2
         via23 $column $end
     }
 }
