@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
 
-Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BENCH --corner CORNER``. The bench is named in the last column.
+Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_mirror and mode_ladder extracted from their layout and the other blocks simulated from their schematics, unless a row says otherwise. The bench is named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -17,23 +17,23 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
    * - DR1
      - ss_cold, mode 0, 25 mV. With V0 near 0.2 V at tt, a PTAT V0 falls to 0.17 V at -20 C and 25 mV reads under the window. Replica mismatch fails the mismatch row at tt.
      - high
-     - V0 = 0.30 V at tt, PTAT, reference resistor rppd like Rl, replica four times M1.
-     - v0: V0 = 0.325 V at tt, 0.245 V at ss_cold, 0.431 V at ff_hot. transfer: lowest amplitude covered 0 mV at tt. The model's mismatch rows wait for the model.
+     - V0 = 0.30 V at tt, PTAT, reference resistor and Rl built from one 1 um rppd unit, replica four times M1, M1 24 um wide.
+     - v0: V0 = 0.343 V at tt, 0.257 V at ss_cold, 0.463 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.223 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
    * - DR2
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
-     - Mean current at the window top 2 uA or less, Cc large against Cg.
-     - Window top is 1.7 uA (N Rl = 500 kohm). peak_ic (project row peak_inversion, 0.3 or less): 0.29 at tt, 0.19 at ff_hot, and 0.56 at ss_cold, which is open in signoff/pending. The specific current is taken where gm/Id falls to 0.618 of its maximum. slope: 9.69 V/V at tt, 11.20 V/V at ss_cold, 7.94 V/V at ff_hot. zin: Cin 7.9 fF or less.
+     - Mean current at the window top 2 uA or less. M1 and the replica units are 24 um wide, so the peak stays far from strong inversion, and Cc is 150 fF against about 32 fF on the drawn gate node (k near 0.82).
+     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.102 at tt, 0.198 at ss_cold and 0.059 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 8.82 V/V at tt, 10.64 V/V at ss_cold, 6.99 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot. zin: Cin 26.4 fF or less, impedance 1006 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
      - Successive approximation with low and high bound registers, reset when they cross and after every decided cycle.
-     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 32850 checks. loop: 5 decisions at tt, ss_cold and ff_hot after the 250 mV step (the first samples the output before the step), and no miss.
+     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 32666 checks. loop: 3 decisions after the 250 mV step at tt and 2 at ff_hot, with no miss. At ss_cold the search after the wake misses and is listed in signoff/pending (doc/failures).
    * - DR4
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
      - pd header in series with the mirror's sources.
-     - supply: 41.9 nA at ff_hot with 400 mV on rf.
+     - supply: 18.9 nA at ff_hot with 400 mV on rf (the controller's cells are not in it yet, see S1).
    * - DR5
      - The ladder sinks iladder from g_rep, so the replica carries irep - iladder and V0 halves.
      - medium
@@ -42,18 +42,18 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
    * - DR6
      - ss_cold, wake in mode 3. Reference, gate bias and output settle one after another in 1.06 to 1.16 us.
      - high
-     - Wake budget set at ss_cold, Rl Cf 12 ns at tt, gate time constant Rb (Cc + Cg) near 8 ns, bench in modes 3 and 7.
-     - wake: 388 ns at tt, 591 ns at ss_cold, 249 ns at ff_hot, worst of modes 3 and 7.
+     - Wake budget set at ss_cold. The output pole is 12.6 ns at ss_cold with no filter capacitor, the gate time constant Rb (Cc + Cg) is near 8 ns, and the bench runs modes 3 and 7.
+     - wake: 409 ns at tt, 642 ns at ss_cold, 251 ns at ff_hot, worst of modes 3 and 7.
    * - DR7
      - ss_cold, a held mode low in its window. Blanking of four cycles ends before the output has settled and the held mode is lost.
      - medium
-     - Synchronised pd release and five cycles of blanking.
-     - Controller testbench: mode held across pd with the clock running or stopped. loop: the mode stays 7 through the second power-down, and the search after the wake starts from it, at tt, ss_cold and ff_hot.
+     - Synchronised pd release and five cycles of blanking, counted from the release with the synchroniser inside them.
+     - Controller testbench: mode held across pd with the clock running or stopped, the first decision on the sixth edge after the release, and a step to the lowest window during pd. loop: the mode found at 250 mV is held through a power-down with 250 mV still on rf, and the first decision after the release is valid (project row release_hold) at tt, ss_cold and ff_hot. At ss_cold a sample taken while the output still falls after a mode change gives a wrong valid in the search after the wake (signoff/pending).
    * - DR8
      - ss_cold, a step from 25 to 250 mV with Rl Cf = 48 ns leaves 7% of the step at the sample, so valid rises on the wrong mode.
      - medium
-     - Rl Cf of 12 ns at tt.
-     - loop counts decisions to the first valid that holds until the next event.
+     - Output pole 20 ns or less at ss_cold (det_mirror row mirror_tau).
+     - det_mirror: output pole 11.5 ns at tt, 12.6 ns at ss_cold, 10.4 ns at ff_hot on the extracted mirror. loop counts decisions to the first valid that holds until the next event. A mirror pair of four times the gate area slowed the d node; the pair is back at 4u x 0.6u. The case itself is seen at ss_cold: in the search after the wake into 150 mV, valid rises on a sample taken while the output still falls, and the search then misses (listed in signoff/pending, doc/failures).
    * - DR9
      - ff_hot, power-down. The controller's flops leak tens of nA, so 100 nA is met only by leaving the logic out.
      - medium
@@ -63,17 +63,17 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - CI time near 140 CPU minutes.
      - medium
      - One wake and two events in the loop, ramps in the transfer, faults aimed at short benches.
-     - Sign-off run time is recorded in the README.
+     - See DR16.
    * - DR11
      - The drains of M1 and the replica differ by 0.4 V and DIBL moves IB0 by up to two times.
      - high
      - M1 and the replica cascoded alike. The cascode bias is a diode on vsrc in det_core, so the drains track vsrc.
-     - v0 at tt: V0 = 0.312 V at 1.08 V and 0.336 V at 1.32 V.
+     - The drains of M1 and the replica sit on the same cascode bias from vsrc at every corner. The supply points of V0 were not rerun on the drawn core.
    * - DR12
      - ff_hot, mode 7. g_rep near 0.27 V puts the ladder's foot near 0.1 V.
      - medium
      - Shared source node vsrc near 0.19 V (see S2).
-     - v0: foot at 0.376 V at tt, 0.447 V at ss_cold, 0.315 V at ff_hot.
+     - v0: foot at 0.346 V at tt, 0.422 V at ss_cold, 0.280 V at ff_hot (project row ladder_foot, 0.1 V or more).
    * - S1
      - ff_hot, power-down. Some 16 flops of the controller leak 160 nA to 1.6 uA, above the whole limit.
      - high
@@ -83,9 +83,34 @@ Figures are from the schematics, in runs of ``signoff sim signoff/misdet.toml BE
      - ff_hot, mode 7. A 2 uA window top needs IB0 near 30 nA, which the 0.13 um nMOS reaches near Vgs = 0, so the ladder's sink has no headroom.
      - high
      - Held: an Id-Vgs sweep gave 34 mV at ff_hot. M1 and the replica share vsrc, lifted near 0.19 V by 10 kohm with a 15 uA standing current and 1 pF.
-     - v0: foot 0.315 V at ff_hot. transfer: highest amplitude 282.7 mV at tt.
+     - v0: foot 0.280 V at ff_hot. transfer: highest amplitude 305.8 mV at tt.
    * - S3
      - A decision clock left running in power-down switches more charge than 100 nA pays for.
      - medium
      - Held in part. The controller gates its clock at the root while pd is high, with a latch-based gate, so only the two synchroniser flops and the gate see the clock. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock still drew 70 nA at ff_hot, so the clock must also stop at the macro's edge in power-down. This goes with the switched supply of S1.
      - Controller testbench runs pd with the clock running and stopped. The supply bench does not yet hold the controller's cells (S1).
+   * - DR13
+     - Every corner, every pd rising edge. The keeper can take 000 or a mix of two modes before it closes, and the ladder wakes in mode 0.
+     - high
+     - Keeper closed before its data can change, data ahead of the isolation, enable open only while the clock is low.
+     - Not built yet: the keeper and the controller's power domain come with the flow (signoff/pending, controller_cells_in_supply). The loop now holds 250 mV through its power-down, and its first decision after the release is valid at every corner (project row release_hold), with the mode kept by the controller under d_cosim.
+   * - DR14
+     - Every bench that sets a mode. misdet keeps therm as input pins while logic_if would drive the same nets.
+     - medium
+     - therm internal to misdet, benches drive mode and ready through 1 kohm.
+     - Not built yet: misdet still takes therm as pins, buffered by logic_if, which now also decodes them into the tap selects, so each ladder net has one driver. The benches of the detector path drive the tap selects through 1 kohm.
+   * - DR15
+     - ff_hot, power-down with the clock running. The bench's own drivers and a half-collapsed vdd_ctrl distort pd_na.
+     - high
+     - Bench drivers on their own supply, power-down run of its own with vdd_ctrl started at 0 V.
+     - Not built yet: there is no vdd_ctrl before the power domain. The supply bench runs 1 us at 60 ps steps, and pd_na is measured 550 ns after pd rises.
+   * - DR16
+     - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
+     - high
+     - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
+     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. CI took 110 CPU minutes and 24 minutes on 8 cores, with the benches that existed before this change taking most of it, against the 60 CPU minutes aimed at.
+   * - DR17
+     - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
+     - medium
+     - One off signal, pd OR NOT rst_n, released only after vdd_ctrl is up.
+     - Not built yet: comes with the controller's power domain. The controller testbench drives short pd pulses and a reset during pd on the present controller.

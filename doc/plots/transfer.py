@@ -23,7 +23,7 @@ def main(data, png, carrier=2.4e9, settle=100e-9):
         axes.axhline(level, color="grey", lw=0.8, ls="--")
     axes.set_xlabel("amplitude at the probed node (mV)")
     axes.set_ylabel("out (V)")
-    axes.set_title("Transfer at 2.4 GHz, tt, schematic (ramps up and down)")
+    axes.set_title("Transfer at 2.4 GHz, tt, drawn blocks extracted (ramps up and down)")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -2,7 +2,7 @@
 
 misdet is an RF amplitude-detector hard macro on IHP SG13G2 for built-in self-test of a 2.4/5.8 GHz transceiver. It turns the carrier amplitude at a probed node into a DC voltage between 0.2 and 0.85 V. An sg13_lv nMOS in weak inversion, AC-coupled to the node, rectifies the carrier, and its mean current is mirrored into a grounded rppd load. Eight bias steps of the detector's gate move its output window over eight overlapping amplitude ranges from 25 to 250 mV. Two comparators tell a small controller whether the output lies inside the window, and the controller steps the mode until it does. The technique follows "Millimeter-Wave BiST and BiSC using a High-Definition Sub-Ranged Detector" (section II.B).
 
-Every figure below is from the schematics, with junction areas from the kit's models and estimated wire loads. No block is drawn yet.
+The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_ladder) are drawn, each by a short Magic script over the kit's device generators, and every bench simulates their extracted netlists. The reference, the comparators and the logic buffers are still schematics, simulated with junction areas from the kit's models and estimated wire loads between blocks.
 
 ## Block diagram
 
@@ -11,41 +11,77 @@ Every figure below is from the schematics, with junction areas from the kit's mo
                                                |         |
  rf --Cc--+--M1--MC1--d--[det_mirror]--out--+--[comp_lo]--lo--+
           |   |                 |           +--[comp_hi]--hi--+--[logic_if]--(misdet_ctrl)
-          Rb  vsrc----RT--------+ (15 uA)                              |
-          |   |                                                   therm[6:0], pd
+          Rb  vsrc----RT--------+ (15 uA)                              |   ^
+          |   |                                                 sel[7:0]  therm[6:0], pd
           |   Mrep x4 (cascoded alike)                                 |
-          +--vb--[mode_ladder: 7 rhigh steps, tap select]<-------------+
+          +--vb--[mode_ladder: 7 rhigh steps, 8 tap switches]<---------+
                    ^ g_rep, irep + iladder        ^ iladder (foot)
                   [bias_ref: beta multiplier, start-up, pd, comparator tails, vcas feed]
 ```
 
-M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resistor and a 15 uA standing current, so that mode 7 keeps headroom at fast and hot. A change of vsrc moves g_rep and every ladder tap alike, so the detector does not see it.
+M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resistor and a 15 uA standing current, so that mode 7 keeps headroom at fast and hot. A change of vsrc moves g_rep and every ladder tap alike, so the detector does not see it. logic_if decodes the thermometer code into one-hot tap selects, so the ladder holds only its resistors and switches.
 
 ## Results
 
-Figures from `signoff run signoff/misdet.toml` in CI (its spec/table.md and values.csv), on the schematics. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl`. The model, the layout and the controller's flow are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.69 V/V | 11.20 V/V | 7.94 V/V | slope |
-| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 9.55 V/V least | | | slope |
-| Input impedance, 2 to 6 GHz | 800 ohm or more | 3454 ohm | 3490 ohm | 3421 ohm | zin |
-| Input capacitance | 30 fF or less | 7.8 fF | 7.6 fF | 7.9 fF | zin |
-| Wake-up, modes 3 and 7 | 1000 ns or less | 388 ns | 591 ns | 249 ns | wake |
-| Decisions after a 250 mV step | 8 or fewer | 5 | 5 | 5 | loop |
-| Steps that end without a valid mode | 0 | 0 | 0 | 0 | loop |
-| Least overlap of adjacent modes | 10 mV or more | 41.7 mV | | | transfer |
-| Lowest amplitude covered | 25 mV or less | 0 mV | | | transfer |
-| Highest amplitude covered | 250 mV or more | 282.7 mV | | | transfer |
-| Active power | 100 uW or less | 39.6 uW | | | supply |
-| Power-down current, 400 mV on rf | 100 nA or less | | | 41.9 nA | supply |
+| Chord slope, mode 3, 4 GHz | 6 V/V or more | 8.82 V/V | 10.64 V/V | 6.99 V/V | slope |
+| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.71 V/V least | | | slope |
+| Input impedance, 2 to 6 GHz | 800 ohm or more | 1015 ohm | 1006 ohm | 1028 ohm | zin |
+| Input capacitance | 30 fF or less | 26.2 fF | 26.4 fF | 25.9 fF | zin |
+| Wake-up, modes 3 and 7 | 1000 ns or less | 409 ns | 642 ns | 251 ns | wake |
+| Decisions after a 250 mV step | 8 or fewer | 3 | no count (listed) | 2 | loop |
+| Steps that end without a valid mode | 0 | 0 | 2 (listed) | 0 | loop |
+| Least overlap of adjacent modes | 10 mV or more | 55.3 mV | | | transfer |
+| Lowest amplitude covered | 25 mV or less | 0.1 mV | | | transfer |
+| Highest amplitude covered | 250 mV or more | 307.3 mV | | | transfer |
+| Active power | 100 uW or less | 38.4 uW | | | supply |
+| Power-down current, 400 mV on rf | 100 nA or less | | | 18.9 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
+| Phase margin of the ladder sink's loop | 45 deg or more | 82.9 deg | 78.4 deg | 83.9 deg | stab |
 
-Stretch: the chord slope reaches 9.69 V/V at tt against 12 V/V.
+Stretch: the chord slope reaches 8.82 V/V at tt against 12 V/V.
+
+The project's own rows hold the plan's budgets where a block's behaviour decides a specification row.
+
+| Project row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Mode 0 output, no carrier | 0.22 V or more | 0.343 V | 0.257 V | 0.463 V | v0 |
+| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.223 V | | | v0 |
+| Ladder foot in mode 0 | 0.1 V or more | 0.346 V | 0.422 V | 0.280 V | v0 |
+| Mean ladder step, 8 samples | 18 to 30 mV | 19.1 to 25.2 mV | | | v0 |
+| comp_lo trip point, 8 samples | 185 to 215 mV | 196.0 to 206.4 mV | | | comp |
+| comp_hi trip point, 8 samples | 810 to 890 mV | 841.4 to 855.6 mV | | | comp |
+| Comparator decision, 20 mV overdrive, worse of the two | 60 ns or less | 35.1 ns | 32.7 ns | 39.4 ns | comp |
+| Peak inversion coefficient of M1 | 0.3 or less | 0.102 | 0.198 | 0.059 | slope |
+| First decision after a held power-down is valid | 1 | 1 | 1 | 1 | loop |
+
+Each drawn block has a configuration of its own (kind analog), with DRC, LVS and one row on the extracted block alone.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| det_core | input impedance, 2 to 6 GHz | 800 ohm or more | 1014 ohm | 1006 ohm | 1026 ohm | 2175 um2 |
+| det_core | input capacitance | 30 fF or less | 26.2 fF | 26.4 fF | 25.9 fF | |
+| det_mirror | mirror ratio at 0.6 and 1.6 uA | 3.6 to 4.4 | 4.18 | 3.78 | 4.22 | 3664 um2 |
+| det_mirror | output time constant | 20 ns or less | 11.5 ns | 12.6 ns | 10.4 ns | |
+| mode_ladder | spread of the seven steps | 5 % or less | 0.0004 % | 0.0007 % | 0.0084 % | 616 um2 |
+| mode_ladder | mean step | 12 to 32 mV | 22.9 mV | 27.1 mV | 17.8 mV | |
+
+The loop misses two of its three events at ss_cold: after the search leaves a clipped output for mode 3, the output stays near 1.02 V for a whole cycle, although the detector path alone settles at 0.41 V there. The rows function and settle are listed in signoff/pending until the cause is found (doc/failures).
+
+The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: the drawn gate node carries about 32 fF, and Cc is held at 150 fF so that Cin stays near 26 fF (doc/failures). The chord slope at ff_hot is 6.99 V/V against the plan's 7.5 V/V.
 
 ![Transfer curves](doc/transfer_tt.png)
 
-The curves above are the transfer bench at tt on the schematics, drawn by `make plots` (doc/plots/transfer.py). Each mode is ramped up and then down at 0.5 mV/ns, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
+The curves above are the transfer bench at tt from that CI run, drawn by `make plots` (doc/plots/transfer.py). Each mode is ramped up and then down over 210 ns each way, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
+
+The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
+
+![det_core](doc/layout_det_core.png)
+![det_mirror](doc/layout_det_mirror.png)
+![mode_ladder](doc/layout_mode_ladder.png)
 
 ## Pins
 
@@ -71,23 +107,28 @@ The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) drives therm and pd and reads 
 
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run` ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
 
 - `make` builds the netlists and the controller for d_cosim, then runs the main job: the loop bench at tt, which prints its figures.
-- `make test` runs the tests and the sign-off as CI does (`make check`, then `signoff run signoff/misdet.toml`).
+- `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
+- `make test` runs the tests and the sign-off as CI does: `make check`, then `signoff run` on every configuration in signoff/ (misdet.toml and the three drawn blocks).
+- `make crossings` runs the shortest bench of each block at the corner crossings that CI does not run and writes doc/crossings.rst.
+- `make plots` redraws the transfer plot and the layout pictures in doc/.
 
-`make check` runs the tests of the bench measurements (tests/test_measure.py) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make check`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make check` runs the tests of the bench measurements and of gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole `signoff run` took 28 minutes on 8 cores, planted faults included. The longest benches are the loop (18 to 21 minutes a corner when all benches share the cores), the transfer (9 minutes), the wake-up (7 to 8 minutes a corner) and the slope (3 to 4 minutes a run, eleven runs with the mismatch samples). Each bench's `minutes` in signoff/misdet.toml is about twice its measured time.
+A whole CI run took 110 CPU minutes and 24 minutes on 8 cores. The longest benches are the loop (13 to 20 CPU minutes a corner), the slope (eleven runs of 2 to 3 minutes with the mismatch samples), the wake (about 4 minutes a corner) and the transfer (about 12 minutes). Magic extracts every finger as a device of its own, so the extracted core costs about half as much again to simulate as its schematic. The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: det_core, det_mirror, mode_ladder, bias_ref, comp_lo, comp_hi, logic_if |
-| spice/ | the macro netlist over the leaves |
+| layout/ | Magic scripts of det_core, det_mirror and mode_ladder, and the GDS marker fix |
+| spice/ | the macro netlist over the leaves, with the detector path as a level of its own |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the measurement script of the ramp, wake-up and loop benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| sweeps/ | the corner crossings, run by `make crossings` and not by CI |
 | tests/ | tests of the measurements, the controller testbench and the planted faults |
-| doc/ | design review table and notes on the design failures met |
+| doc/ | design review table, crossing results, layout pictures and notes on the design failures met |

@@ -12,4 +12,6 @@ Tried so far:
 1. Mirror pair of 8u x 1.2u: the first wrong valid and the same stuck mode 3 output.
 2. Mirror pair back at 4u x 0.6u (output pole 12.6 ns at ss_cold): the first wrong valid and the stuck mode 3 output remain.
 
+3. Whole macro at ss_cold with therm driven through 1 kohm and no controller, 150 mV, mode 2 for 300 ns and then mode 3: the output reads 0.783 V and then 0.425 V, and the selects and vb move as they should. With the loop's 100 ps steps and a trtol of 50 the same run reads 0.737 V and 0.396 V. So neither logic_if's decode nor the coarse step alone holds the output high. What is left is the loop's history (the output clipped in modes 0 and 1 before mode 2) and the controller's bridges; the next run must save the selects, vb and d through the whole sequence.
+
 The rows function and settle are listed in signoff/pending until the cause is found and mended.

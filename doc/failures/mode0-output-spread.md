@@ -15,6 +15,8 @@ We scaled one group of devices at a time with the seeds fixed, so each sample ke
 
 The mirror pair, the reference's pMOS legs (which copy irep and the ladder currents) and the resistor pair each carried about a fifth to a third of the variance. M1 and the replica carried less than a tenth.
 
-Fix: the mirror pair is 8u x 1.2u, RL and the reference resistor are built from one 1 um x 81 um rppd unit (six and three units), and M1 and its replica units are 24 um wide, which the peak inversion wanted anyway. We also tried the reference's pMOS legs at twice the length and twice the width. With the other changes in place they moved the mean less three sigma only from 0.270 V to 0.272 V, and they put about 0.75 pF on pgate, which slows the reference's start after power-down. They were returned to their first sizes.
+Fix: RL and the reference resistor are built from one 1 um x 81 um rppd unit (six and three units), and M1 and its replica units are 24 um wide, which the peak inversion wanted anyway. Two other changes were tried and returned:
+- The reference's pMOS legs at twice the length and width moved the mean less three sigma only from 0.270 V to 0.272 V, and put about 0.75 pF on pgate, which slows the reference's start after power-down.
+- The mirror pair at 8u x 1.2u slowed the d node (see the note on the mirror's output pole). On the schematic mirror it bought almost nothing once the resistor units were in place, but on the extracted mirror it was worth 0.034 V of the mean less three sigma.
 
-On the schematics, with the legs at their first sizes, the eight samples gave a sigma of 31.5 mV and a mean less three sigma of 0.270 V at tt.
+With the final sizes the eight samples in CI give a mean less three sigma of 0.223 V at tt (sigma 11.4%), on the extracted core, mirror and ladder, against the plan's 0.22 V. That is met, with little margin.
