@@ -87,7 +87,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf | in | probed node, AC-coupled (7.8 fF) |
+| rf | in | probed node, AC-coupled (26 fF at most, extracted) |
 | out | out | detector output, 0.2 to 0.85 V inside the window |
 | vref_lo, vref_hi | in | 0.2 V and 0.85 V window thresholds, divider taps of up to 50 kohm |
 | pd | in | power-down, high to sleep |
