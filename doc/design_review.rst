@@ -108,7 +108,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. CI took 110 CPU minutes and 24 minutes on 8 cores, with the benches that existed before this change taking most of it, against the 60 CPU minutes aimed at.
+     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. The slope's 25 ps step was compared with 15 ps (edges within 0.6 mV) and the loop's settings with finer ones (same decisions at tt and ff_hot); the transfer at 30 ps, the wake at 50 ps and the supply at 60 ps were not compared with finer steps on the final netlists. CI took 110 CPU minutes and 24 minutes on 8 cores, with the benches that existed before this change taking most of it, against the 60 CPU minutes aimed at.
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium
