@@ -9,7 +9,7 @@ CONFIG := signoff/misdet.toml
 PYTHON_EXE ?= python3
 LAYOUTS := det_core det_mirror mode_ladder
 
-.PHONY: all netlist rtl layout check test signoff loop plots crossings clean
+.PHONY: all netlist rtl layout check test signoff loop plots crossings settle clean
 
 all: netlist rtl loop
 
@@ -74,6 +74,10 @@ crossings: netlist rtl layout
 	python3 doc/crossings.py build/crossings/spec/values.csv build/crossings/spec/table.md doc/crossings.rst \
 	  "signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" || exit 1; \
 	exit $$status
+
+# settling after the largest mode moves, at the corner where it is slowest; a record that CI does not run
+settle: netlist layout
+	signoff sim sweeps/settle.toml settle --corner ss_cold,tt --samples 0 --out build/settle
 
 clean:
 	rm -rf build

@@ -17,7 +17,8 @@ rdiv_bot vref_lo 0 40k
 * RF PORT: 50 ohm, then 1 nH with Q = 10 at 4 GHz (2.5 ohm)
 * 70 to 230 mV and back at 0.5 mV/ns, which covers the mode 3 window at every corner and sample.
 * The measure averages the two ramps, which cancels the output's lag only to first order: at 1 mV/ns the
-* chord read 12% below the same bench at 0.5 mV/ns.
+* chord read 12% below the same bench at 0.5 mV/ns. Steps of 40 ps (6 a carrier period) moved the window
+* edges by 0.15 mV from 25 ps on the extracted core at tt (130.16 and 186.76 mV against 130.20 and 186.91).
 venv env 0 pwl(0 70m 40n 70m 360n 230m 680n 70m)
 bport port 0 v = v(env) * sin(2 * pi * 4e9 * time)
 rport port p1 50
@@ -33,12 +34,12 @@ chi hi 0 3f
 egate g_copy 0 xdut.xcore.gate 0 1
 esource s_copy 0 xdut.vsrc 0 1
 edrain d_copy 0 xdut.xcore.drain1 0 1
-xcopy d_copy g_copy s_copy 0 sg13_lv_nmos w=24u l=0.13u ng=12 m=1
+xcopy d_copy g_copy s_copy 0 sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 * Specific current of the same size at the same drain bias: IC = 1 where gm nUT / Id = 0.618,
 * taken as where gm / Id falls to 0.618 of its weak-inversion maximum.
 vgs_spec g_spec 0 0
 vds_spec d_spec 0 0.15
-xspec d_spec g_spec 0 0 sg13_lv_nmos w=24u l=0.13u ng=12 m=1
+xspec d_spec g_spec 0 0 sg13_lv_nmos w=24u l=0.13u ng=4 m=1
 .control
 set num_threads=1
 set wr_singlescale
@@ -50,7 +51,7 @@ let target = 0.618 * vecmax(gm_id)
 meas dc ispec find id_spec when gm_id=target cross=last
 set ispec_amps = "$&ispec"
 save v(out) v(rf) @n.xcopy.nsg13_lv_nmos[ids]
-tran 25p 680n 0 25p
+tran 40p 680n 0 40p
 wrdata slope.txt v(out) v(rf)
 * peak channel current, without the displacement currents of the terminals, until out first reaches 0.8 V
 meas tran t_top when v(out)=0.8 cross=1

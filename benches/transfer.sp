@@ -74,7 +74,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(rf) v(mode) v(xdut.iladder)
-tran 30p 3840n 0 30p
+* Steps of 40 ps moved the window edges by 0.9 mV at most from 30 ps at tt (50 ps moved them by 2.2 mV).
+tran 40p 3840n 0 40p
 meas tran foot_mode7_v find v(xdut.iladder) at=3820n
 wrdata transfer.txt v(out) v(rf) v(mode)
 .endc

@@ -23,8 +23,8 @@ N -120 120 -20 120 {lab=gate}
 N -120 120 -120 160 {lab=gate}
 N -120 220 -120 300 {lab=vb}
 N -200 300 -120 300 {lab=vb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC1 w=4.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC1 w=4.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M1 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 0 0 1 {name=lb1 lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=lb2 lab=vss}
 T {cascode: holds drain1 at the} -200 -40 0 0 0.15 0.15 {}
@@ -35,8 +35,8 @@ N 20 -30 20 -200 {lab=d}
 N 20 30 20 90 {lab=drain1}
 N 20 150 20 250 {lab=vsrc}
 N -20 0 -20 -100 {lab=vcas}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCR1 w=4.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MREP1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCR1 w=4.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MREP1 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 0 0 1 {name=lb3 lab=vss}
 C {lab_pin.sym} 260 120 0 1 {name=lb4 lab=vss}
 N 260 -30 260 -60 {lab=g_rep}
@@ -45,8 +45,8 @@ N 260 30 260 60 {lab=drain_rep}
 N 260 60 260 90 {lab=drain_rep}
 N 220 120 220 190 {lab=g_rep}
 N 260 150 260 250 {lab=vsrc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MCR2 w=4.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=MREP2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MCR2 w=4.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=MREP2 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=lb5 lab=vss}
 C {lab_pin.sym} 380 120 0 1 {name=lb6 lab=vss}
 N 380 -30 380 -60 {lab=g_rep}
@@ -55,8 +55,8 @@ N 380 30 380 60 {lab=drain_rep}
 N 380 60 380 90 {lab=drain_rep}
 N 340 120 340 190 {lab=g_rep}
 N 380 150 380 250 {lab=vsrc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MCR3 w=4.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 120 0 0 {name=MREP3 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MCR3 w=4.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 120 0 0 {name=MREP3 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 1 {name=lb7 lab=vss}
 C {lab_pin.sym} 500 120 0 1 {name=lb8 lab=vss}
 N 500 -30 500 -60 {lab=g_rep}
@@ -65,8 +65,8 @@ N 500 30 500 60 {lab=drain_rep}
 N 500 60 500 90 {lab=drain_rep}
 N 460 120 460 190 {lab=g_rep}
 N 500 150 500 250 {lab=vsrc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCR4 w=4.8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MREP4 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCR4 w=4.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MREP4 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 1 {name=lb9 lab=vss}
 C {lab_pin.sym} 620 120 0 1 {name=lb10 lab=vss}
 N 620 -30 620 -60 {lab=g_rep}

@@ -83,6 +83,7 @@ C {lab_pin.sym} 1000 -30 0 1 {name=l27 lab=pd}
 C {lab_pin.sym} 1000 30 0 1 {name=l28 lab=vss}
 T {about 200 um to every block} 1020 40 0 0 0.15 0.15 {}
 T {THERMOMETER} 0 380 0 0 0.3 0.3 {}
+T {therm comes from the controller's flops, which drive the decode directly; one inverter a bit gives therm_bar} 0 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=therm_in0}
@@ -101,24 +102,6 @@ C {lab_pin.sym} -20 700 0 0 {name=l38 lab=therm_in0}
 C {lab_pin.sym} 20 730 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l40 lab=vss}
 T {stacked, a third of the off current} 40 680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MP4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 380 500 0 0 {name=l42 lab=therm_bar0}
-C {lab_pin.sym} 420 530 0 1 {name=l43 lab=therm0}
-C {lab_pin.sym} 420 500 0 1 {name=l44 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN4A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l45 lab=therm0}
-C {lab_pin.sym} 380 600 0 0 {name=l46 lab=therm_bar0}
-C {lab_pin.sym} 420 630 0 1 {name=l47 lab=therm0_stack}
-C {lab_pin.sym} 420 600 0 1 {name=l48 lab=vss}
-T {minimum, longer nMOS here leak more} 440 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MN4B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 1 {name=l49 lab=therm0_stack}
-C {lab_pin.sym} 380 700 0 0 {name=l50 lab=therm_bar0}
-C {lab_pin.sym} 420 730 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 420 700 0 1 {name=l52 lab=vss}
-T {stacked, a third of the off current} 440 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP5 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l56 lab=therm_in1}
@@ -137,24 +120,6 @@ C {lab_pin.sym} -20 1100 0 0 {name=l64 lab=therm_in1}
 C {lab_pin.sym} 20 1130 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 20 1100 0 1 {name=l66 lab=vss}
 T {stacked, a third of the off current} 40 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MP6 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 380 900 0 0 {name=l68 lab=therm_bar1}
-C {lab_pin.sym} 420 930 0 1 {name=l69 lab=therm1}
-C {lab_pin.sym} 420 900 0 1 {name=l70 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN6A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l71 lab=therm1}
-C {lab_pin.sym} 380 1000 0 0 {name=l72 lab=therm_bar1}
-C {lab_pin.sym} 420 1030 0 1 {name=l73 lab=therm1_stack}
-C {lab_pin.sym} 420 1000 0 1 {name=l74 lab=vss}
-T {minimum, longer nMOS here leak more} 440 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MN6B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1070 0 1 {name=l75 lab=therm1_stack}
-C {lab_pin.sym} 380 1100 0 0 {name=l76 lab=therm_bar1}
-C {lab_pin.sym} 420 1130 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 420 1100 0 1 {name=l78 lab=vss}
-T {stacked, a third of the off current} 440 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MP7 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=therm_in2}
@@ -173,24 +138,6 @@ C {lab_pin.sym} -20 1500 0 0 {name=l90 lab=therm_in2}
 C {lab_pin.sym} 20 1530 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l92 lab=vss}
 T {stacked, a third of the off current} 40 1480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MP8 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 380 1300 0 0 {name=l94 lab=therm_bar2}
-C {lab_pin.sym} 420 1330 0 1 {name=l95 lab=therm2}
-C {lab_pin.sym} 420 1300 0 1 {name=l96 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 1280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MN8A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l97 lab=therm2}
-C {lab_pin.sym} 380 1400 0 0 {name=l98 lab=therm_bar2}
-C {lab_pin.sym} 420 1430 0 1 {name=l99 lab=therm2_stack}
-C {lab_pin.sym} 420 1400 0 1 {name=l100 lab=vss}
-T {minimum, longer nMOS here leak more} 440 1380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MN8B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l101 lab=therm2_stack}
-C {lab_pin.sym} 380 1500 0 0 {name=l102 lab=therm_bar2}
-C {lab_pin.sym} 420 1530 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 420 1500 0 1 {name=l104 lab=vss}
-T {stacked, a third of the off current} 440 1480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MP9 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} -20 1700 0 0 {name=l108 lab=therm_in3}
@@ -209,24 +156,6 @@ C {lab_pin.sym} -20 1900 0 0 {name=l116 lab=therm_in3}
 C {lab_pin.sym} 20 1930 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 20 1900 0 1 {name=l118 lab=vss}
 T {stacked, a third of the off current} 40 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=MP10 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1670 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 380 1700 0 0 {name=l120 lab=therm_bar3}
-C {lab_pin.sym} 420 1730 0 1 {name=l121 lab=therm3}
-C {lab_pin.sym} 420 1700 0 1 {name=l122 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MN10A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l123 lab=therm3}
-C {lab_pin.sym} 380 1800 0 0 {name=l124 lab=therm_bar3}
-C {lab_pin.sym} 420 1830 0 1 {name=l125 lab=therm3_stack}
-C {lab_pin.sym} 420 1800 0 1 {name=l126 lab=vss}
-T {minimum, longer nMOS here leak more} 440 1780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MN10B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1870 0 1 {name=l127 lab=therm3_stack}
-C {lab_pin.sym} 380 1900 0 0 {name=l128 lab=therm_bar3}
-C {lab_pin.sym} 420 1930 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 420 1900 0 1 {name=l130 lab=vss}
-T {stacked, a third of the off current} 440 1880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MP11 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} -20 2100 0 0 {name=l134 lab=therm_in4}
@@ -245,24 +174,6 @@ C {lab_pin.sym} -20 2300 0 0 {name=l142 lab=therm_in4}
 C {lab_pin.sym} 20 2330 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=l144 lab=vss}
 T {stacked, a third of the off current} 40 2280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MP12 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 380 2100 0 0 {name=l146 lab=therm_bar4}
-C {lab_pin.sym} 420 2130 0 1 {name=l147 lab=therm4}
-C {lab_pin.sym} 420 2100 0 1 {name=l148 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 2080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MN12A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2170 0 1 {name=l149 lab=therm4}
-C {lab_pin.sym} 380 2200 0 0 {name=l150 lab=therm_bar4}
-C {lab_pin.sym} 420 2230 0 1 {name=l151 lab=therm4_stack}
-C {lab_pin.sym} 420 2200 0 1 {name=l152 lab=vss}
-T {minimum, longer nMOS here leak more} 440 2180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2300 0 0 {name=MN12B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2270 0 1 {name=l153 lab=therm4_stack}
-C {lab_pin.sym} 380 2300 0 0 {name=l154 lab=therm_bar4}
-C {lab_pin.sym} 420 2330 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 420 2300 0 1 {name=l156 lab=vss}
-T {stacked, a third of the off current} 440 2280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MP13 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} -20 2500 0 0 {name=l160 lab=therm_in5}
@@ -281,24 +192,6 @@ C {lab_pin.sym} -20 2700 0 0 {name=l168 lab=therm_in5}
 C {lab_pin.sym} 20 2730 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 20 2700 0 1 {name=l170 lab=vss}
 T {stacked, a third of the off current} 40 2680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=MP14 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2470 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 380 2500 0 0 {name=l172 lab=therm_bar5}
-C {lab_pin.sym} 420 2530 0 1 {name=l173 lab=therm5}
-C {lab_pin.sym} 420 2500 0 1 {name=l174 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 2480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MN14A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2570 0 1 {name=l175 lab=therm5}
-C {lab_pin.sym} 380 2600 0 0 {name=l176 lab=therm_bar5}
-C {lab_pin.sym} 420 2630 0 1 {name=l177 lab=therm5_stack}
-C {lab_pin.sym} 420 2600 0 1 {name=l178 lab=vss}
-T {minimum, longer nMOS here leak more} 440 2580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MN14B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 1 {name=l179 lab=therm5_stack}
-C {lab_pin.sym} 380 2700 0 0 {name=l180 lab=therm_bar5}
-C {lab_pin.sym} 420 2730 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 420 2700 0 1 {name=l182 lab=vss}
-T {stacked, a third of the off current} 440 2680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MP15 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2870 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} -20 2900 0 0 {name=l186 lab=therm_in6}
@@ -317,24 +210,6 @@ C {lab_pin.sym} -20 3100 0 0 {name=l194 lab=therm_in6}
 C {lab_pin.sym} 20 3130 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 20 3100 0 1 {name=l196 lab=vss}
 T {stacked, a third of the off current} 40 3080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2900 0 0 {name=MP16 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2870 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 380 2900 0 0 {name=l198 lab=therm_bar6}
-C {lab_pin.sym} 420 2930 0 1 {name=l199 lab=therm6}
-C {lab_pin.sym} 420 2900 0 1 {name=l200 lab=vdd}
-T {long pMOS, 80 pA off at ff_hot} 440 2880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MN16A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2970 0 1 {name=l201 lab=therm6}
-C {lab_pin.sym} 380 3000 0 0 {name=l202 lab=therm_bar6}
-C {lab_pin.sym} 420 3030 0 1 {name=l203 lab=therm6_stack}
-C {lab_pin.sym} 420 3000 0 1 {name=l204 lab=vss}
-T {minimum, longer nMOS here leak more} 440 2980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3100 0 0 {name=MN16B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3070 0 1 {name=l205 lab=therm6_stack}
-C {lab_pin.sym} 380 3100 0 0 {name=l206 lab=therm_bar6}
-C {lab_pin.sym} 420 3130 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 420 3100 0 1 {name=l208 lab=vss}
-T {stacked, a third of the off current} 440 3080 0 0 0.15 0.15 {}
 T {COMPARATORS} 0 3280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MP17 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l211 lab=vdd}
@@ -464,7 +339,7 @@ C {lab_pin.sym} 1000 4530 0 1 {name=l290 lab=vss}
 T {wire to the ladder} 1020 4540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4900 0 0 {name=MP23A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4870 0 1 {name=l291 lab=vdd}
-C {lab_pin.sym} -20 4900 0 0 {name=l292 lab=therm0}
+C {lab_pin.sym} -20 4900 0 0 {name=l292 lab=therm_in0}
 C {lab_pin.sym} 20 4930 0 1 {name=l293 lab=sel_b1}
 C {lab_pin.sym} 20 4900 0 1 {name=l294 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 4880 0 0 0.15 0.15 {}
@@ -475,7 +350,7 @@ C {lab_pin.sym} 220 4930 0 1 {name=l297 lab=sel_b1}
 C {lab_pin.sym} 220 4900 0 1 {name=l298 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5000 0 0 {name=MN23A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4970 0 1 {name=l299 lab=sel_b1}
-C {lab_pin.sym} -20 5000 0 0 {name=l300 lab=therm0}
+C {lab_pin.sym} -20 5000 0 0 {name=l300 lab=therm_in0}
 C {lab_pin.sym} 20 5030 0 1 {name=l301 lab=sel_b1_stack}
 C {lab_pin.sym} 20 5000 0 1 {name=l302 lab=vss}
 T {minimum, longer nMOS here leak more} 40 4980 0 0 0.15 0.15 {}
@@ -513,7 +388,7 @@ C {lab_pin.sym} 1000 4930 0 1 {name=l322 lab=vss}
 T {wire to the ladder} 1020 4940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MP25A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5270 0 1 {name=l323 lab=vdd}
-C {lab_pin.sym} -20 5300 0 0 {name=l324 lab=therm1}
+C {lab_pin.sym} -20 5300 0 0 {name=l324 lab=therm_in1}
 C {lab_pin.sym} 20 5330 0 1 {name=l325 lab=sel_b2}
 C {lab_pin.sym} 20 5300 0 1 {name=l326 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 5280 0 0 0.15 0.15 {}
@@ -524,7 +399,7 @@ C {lab_pin.sym} 220 5330 0 1 {name=l329 lab=sel_b2}
 C {lab_pin.sym} 220 5300 0 1 {name=l330 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5400 0 0 {name=MN25A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5370 0 1 {name=l331 lab=sel_b2}
-C {lab_pin.sym} -20 5400 0 0 {name=l332 lab=therm1}
+C {lab_pin.sym} -20 5400 0 0 {name=l332 lab=therm_in1}
 C {lab_pin.sym} 20 5430 0 1 {name=l333 lab=sel_b2_stack}
 C {lab_pin.sym} 20 5400 0 1 {name=l334 lab=vss}
 T {minimum, longer nMOS here leak more} 40 5380 0 0 0.15 0.15 {}
@@ -562,7 +437,7 @@ C {lab_pin.sym} 1000 5330 0 1 {name=l354 lab=vss}
 T {wire to the ladder} 1020 5340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MP27A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5670 0 1 {name=l355 lab=vdd}
-C {lab_pin.sym} -20 5700 0 0 {name=l356 lab=therm2}
+C {lab_pin.sym} -20 5700 0 0 {name=l356 lab=therm_in2}
 C {lab_pin.sym} 20 5730 0 1 {name=l357 lab=sel_b3}
 C {lab_pin.sym} 20 5700 0 1 {name=l358 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 5680 0 0 0.15 0.15 {}
@@ -573,7 +448,7 @@ C {lab_pin.sym} 220 5730 0 1 {name=l361 lab=sel_b3}
 C {lab_pin.sym} 220 5700 0 1 {name=l362 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5800 0 0 {name=MN27A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5770 0 1 {name=l363 lab=sel_b3}
-C {lab_pin.sym} -20 5800 0 0 {name=l364 lab=therm2}
+C {lab_pin.sym} -20 5800 0 0 {name=l364 lab=therm_in2}
 C {lab_pin.sym} 20 5830 0 1 {name=l365 lab=sel_b3_stack}
 C {lab_pin.sym} 20 5800 0 1 {name=l366 lab=vss}
 T {minimum, longer nMOS here leak more} 40 5780 0 0 0.15 0.15 {}
@@ -611,7 +486,7 @@ C {lab_pin.sym} 1000 5730 0 1 {name=l386 lab=vss}
 T {wire to the ladder} 1020 5740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6100 0 0 {name=MP29A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6070 0 1 {name=l387 lab=vdd}
-C {lab_pin.sym} -20 6100 0 0 {name=l388 lab=therm3}
+C {lab_pin.sym} -20 6100 0 0 {name=l388 lab=therm_in3}
 C {lab_pin.sym} 20 6130 0 1 {name=l389 lab=sel_b4}
 C {lab_pin.sym} 20 6100 0 1 {name=l390 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 6080 0 0 0.15 0.15 {}
@@ -622,7 +497,7 @@ C {lab_pin.sym} 220 6130 0 1 {name=l393 lab=sel_b4}
 C {lab_pin.sym} 220 6100 0 1 {name=l394 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6200 0 0 {name=MN29A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6170 0 1 {name=l395 lab=sel_b4}
-C {lab_pin.sym} -20 6200 0 0 {name=l396 lab=therm3}
+C {lab_pin.sym} -20 6200 0 0 {name=l396 lab=therm_in3}
 C {lab_pin.sym} 20 6230 0 1 {name=l397 lab=sel_b4_stack}
 C {lab_pin.sym} 20 6200 0 1 {name=l398 lab=vss}
 T {minimum, longer nMOS here leak more} 40 6180 0 0 0.15 0.15 {}
@@ -660,7 +535,7 @@ C {lab_pin.sym} 1000 6130 0 1 {name=l418 lab=vss}
 T {wire to the ladder} 1020 6140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6500 0 0 {name=MP31A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6470 0 1 {name=l419 lab=vdd}
-C {lab_pin.sym} -20 6500 0 0 {name=l420 lab=therm4}
+C {lab_pin.sym} -20 6500 0 0 {name=l420 lab=therm_in4}
 C {lab_pin.sym} 20 6530 0 1 {name=l421 lab=sel_b5}
 C {lab_pin.sym} 20 6500 0 1 {name=l422 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 6480 0 0 0.15 0.15 {}
@@ -671,7 +546,7 @@ C {lab_pin.sym} 220 6530 0 1 {name=l425 lab=sel_b5}
 C {lab_pin.sym} 220 6500 0 1 {name=l426 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6600 0 0 {name=MN31A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6570 0 1 {name=l427 lab=sel_b5}
-C {lab_pin.sym} -20 6600 0 0 {name=l428 lab=therm4}
+C {lab_pin.sym} -20 6600 0 0 {name=l428 lab=therm_in4}
 C {lab_pin.sym} 20 6630 0 1 {name=l429 lab=sel_b5_stack}
 C {lab_pin.sym} 20 6600 0 1 {name=l430 lab=vss}
 T {minimum, longer nMOS here leak more} 40 6580 0 0 0.15 0.15 {}
@@ -709,7 +584,7 @@ C {lab_pin.sym} 1000 6530 0 1 {name=l450 lab=vss}
 T {wire to the ladder} 1020 6540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6900 0 0 {name=MP33A l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6870 0 1 {name=l451 lab=vdd}
-C {lab_pin.sym} -20 6900 0 0 {name=l452 lab=therm5}
+C {lab_pin.sym} -20 6900 0 0 {name=l452 lab=therm_in5}
 C {lab_pin.sym} 20 6930 0 1 {name=l453 lab=sel_b6}
 C {lab_pin.sym} 20 6900 0 1 {name=l454 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 6880 0 0 0.15 0.15 {}
@@ -720,7 +595,7 @@ C {lab_pin.sym} 220 6930 0 1 {name=l457 lab=sel_b6}
 C {lab_pin.sym} 220 6900 0 1 {name=l458 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 7000 0 0 {name=MN33A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6970 0 1 {name=l459 lab=sel_b6}
-C {lab_pin.sym} -20 7000 0 0 {name=l460 lab=therm5}
+C {lab_pin.sym} -20 7000 0 0 {name=l460 lab=therm_in5}
 C {lab_pin.sym} 20 7030 0 1 {name=l461 lab=sel_b6_stack}
 C {lab_pin.sym} 20 7000 0 1 {name=l462 lab=vss}
 T {minimum, longer nMOS here leak more} 40 6980 0 0 0.15 0.15 {}
@@ -758,19 +633,19 @@ C {lab_pin.sym} 1000 6930 0 1 {name=l482 lab=vss}
 T {wire to the ladder} 1020 6940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 7300 0 0 {name=MP35 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7270 0 1 {name=l483 lab=vdd}
-C {lab_pin.sym} -20 7300 0 0 {name=l484 lab=therm6}
+C {lab_pin.sym} -20 7300 0 0 {name=l484 lab=therm_in6}
 C {lab_pin.sym} 20 7330 0 1 {name=l485 lab=sel_b7}
 C {lab_pin.sym} 20 7300 0 1 {name=l486 lab=vdd}
 T {long pMOS, 80 pA off at ff_hot} 40 7280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 7400 0 0 {name=MN35A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7370 0 1 {name=l487 lab=sel_b7}
-C {lab_pin.sym} -20 7400 0 0 {name=l488 lab=therm6}
+C {lab_pin.sym} -20 7400 0 0 {name=l488 lab=therm_in6}
 C {lab_pin.sym} 20 7430 0 1 {name=l489 lab=sel_b7_stack}
 C {lab_pin.sym} 20 7400 0 1 {name=l490 lab=vss}
 T {minimum, longer nMOS here leak more} 40 7380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 7500 0 0 {name=MN35B l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7470 0 1 {name=l491 lab=sel_b7_stack}
-C {lab_pin.sym} -20 7500 0 0 {name=l492 lab=therm6}
+C {lab_pin.sym} -20 7500 0 0 {name=l492 lab=therm_in6}
 C {lab_pin.sym} 20 7530 0 1 {name=l493 lab=vss}
 C {lab_pin.sym} 20 7500 0 1 {name=l494 lab=vss}
 T {stacked, a third of the off current} 40 7480 0 0 0.15 0.15 {}
