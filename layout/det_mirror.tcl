@@ -59,36 +59,55 @@ set y_vss -89.0
 set x_vss 37.0
 
 # MIRROR ROW
-# Units at the 4.5 um pitch: dummy O1 O2 MD O3 O4 dummy, each two fingers of finger_w by finger_l.
-# Gates leave upwards to d, sources and drains downwards to the buses.
-set finger_w 2.0
+# Units dummy O1 O2 MD O3 O4 dummy, each of nf fingers of finger_w by finger_l, all facing one way.
+# One 4 um finger a unit: Magic extracts each finger as a device, and each costs a PSP model in every transient.
+# Stripes of even index are drains, odd are sources. Gates leave upwards to d, sources and drains downwards to the buses.
+set finger_w 4.0
 set finger_l 0.6
+set nf 1
 set half_w [expr {$finger_w / 2.0}]
+# the generator puts stripes and gates (l + 0.38) apart, the outer stripes 0.46 in from the cell's sides
+set stripe [expr {$finger_l + 0.38}]
+set cell_w [expr {$nf * $stripe + 0.92}]
+set pitch [expr {$cell_w + 0.6}]
+# first unit's centre: MO1's drain via clears RL1's at x 4 (V2.b)
+set x_row 2.75
 set names {MDUM1 MO1 MO2 MD MO3 MO4 MDUM2}
 set roles {dummy out out diode out out dummy}
-set pitch 4.5
 set y_d_low -5.4
+set y_head [expr {$half_w + 0.19}]
 for {set k 0} {$k < 7} {incr k} {
-    set x [expr {2.25 + $pitch * $k}]
-    place [lindex $names $k] sg13_lv_pmos $x 0 w $finger_w l $finger_l nf 2 guard 0 botc 0
+    set x [expr {$x_row + $pitch * $k}]
+    set unit_x([lindex $names $k]) $x
+    place [lindex $names $k] sg13_lv_pmos $x 0 w $finger_w l $finger_l nf $nf guard 0 botc 0
     set role [lindex $roles $k]
-    set gate [expr {$x - $finger_l / 2.0 - 0.19}]
-    set reach [expr {$finger_l + 0.38}]
-    set drains [list [expr {$x - $reach}] [expr {$x + $reach}]]
-    set y_head [expr {$half_w + 0.22}]
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        lappend gates [expr {$x + ($j - ($nf - 1) / 2.0) * $stripe}]
+    }
+    set drains {}
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set column [expr {$x + ($i - $nf / 2.0) * $stripe}]
+        if {$i % 2 == 0} { lappend drains $column } else { lappend sources $column }
+    }
+    set gate [lindex $gates 0]
 
-    # gate heads joined on Metal1; the right head's own Metal2 is under the minimum area, so it gets a stub
-    paint_area m1 [expr {$x - $finger_l - 0.13}] [expr {$y_head - 0.105}] [expr {$x + $finger_l + 0.13}] [expr {$y_head + 0.105}]
-    set right_head [expr {$x + $finger_l / 2.0 + 0.19}]
-    paint_area m2 [expr {$right_head - 0.1}] [expr {$y_head - 0.1}] [expr {$right_head + 0.1}] [expr {$y_head + 0.8}]
+    # gate heads joined on Metal1; a head after the first has its own Metal2 under the minimum area, so it gets a stub
+    paint_area m1 [expr {$gate - 0.24}] [expr {$y_head - 0.105}] [expr {[lindex $gates end] + 0.24}] [expr {$y_head + 0.105}]
+    foreach head [lrange $gates 1 end] {
+        paint_area m2 [expr {$head - 0.1}] [expr {$y_head - 0.1}] [expr {$head + 0.1}] [expr {$y_head + 0.8}]
+    }
 
     if {$role eq "dummy"} {
-        # gate, source and drains all on vdd
+        # gate, source and drain all on vdd, up the outer side of the row
         vwire m2 $gate $y_head $y_tap
         via12 $gate $y_tap
         set y_foot [expr {-$half_w - 0.6}]
-        paint_area m1 [expr {$x - $reach - 0.15}] $y_foot [expr {$x + $reach + 0.15}] [expr {-$half_w + 0.2}]
-        set outside [expr {$k == 0 ? $x - 2.45 : $x + 2.45}]
+        set outer [expr {$nf / 2.0 * $stripe + 0.15}]
+        paint_area m1 [expr {$x - $outer}] $y_foot [expr {$x + $outer}] [expr {-$half_w + 0.2}]
+        set side [expr {$cell_w / 2.0 + 0.5}]
+        set outside [expr {$k == 0 ? $x - $side : $x + $side}]
         paint_area m1 [expr {min($outside, $x) - 0.15}] $y_foot [expr {max($outside, $x) + 0.15}] [expr {$y_foot + 0.3}]
         vwire m1 $outside $y_foot $y_tap
         continue
@@ -96,8 +115,10 @@ for {set k 0} {$k < 7} {incr k} {
 
     vwire m2 $gate $y_head $y_d
     via23 $gate $y_d
-    vwire m2 $x [expr {-$half_w + 0.1}] $y_vhead 0.2
-    via23 $x $y_vhead
+    foreach column $sources {
+        vwire m2 $column [expr {-$half_w + 0.1}] $y_vhead 0.2
+        via23 $column $y_vhead
+    }
     foreach column $drains {
         set end [expr {$role eq "diode" ? $y_d_low : $y_out}]
         vwire m2 $column [expr {-$half_w + 0.1}] $end 0.2
@@ -118,12 +139,14 @@ paint_area nwell -0.3 -3.6 35.4 6.2
 paint_area nsd 0.0 4.95 35.0 5.65
 paint_area m1 -0.35 5.05 35.0 5.55
 paint_area nsc 0.1 5.15 34.9 5.45
-hwire m3 $y_d -0.8 24.2 0.5
-hwire m3 $y_d_low -0.8 17.5 0.5
+# d over the gate columns, its low bus under the diode's drain, vhead from MO1's source to the header
+set edge [expr {$nf / 2.0 * $stripe + 0.25}]
+hwire m3 $y_d -0.8 [expr {$unit_x(MO4) + 0.25}] 0.5
+hwire m3 $y_d_low -0.8 [expr {$unit_x(MD) + $edge}] 0.5
 vwire m2 -0.8 $y_d_low $y_d
 via23 -0.8 $y_d
 via23 -0.8 $y_d_low
-hwire m3 $y_vhead 6.5 33.8 0.5
+hwire m3 $y_vhead [expr {$unit_x(MO1) - $edge}] 33.8 0.5
 hwire m3 $y_out 3.8 34.7 0.5
 
 # LOAD RESISTOR
@@ -169,11 +192,13 @@ foreach x {18.5 20.5} {
     }
 }
 hwire m1 $bottom_t 18.5 20.5
+# onto vhead in the gap between MO3 and MO4, clear of their columns
+set x_feed [expr {($unit_x(MO3) + $unit_x(MO4)) / 2.0}]
 vwire m1 18.5 $top_t -5.2
-hwire m1 -5.2 13.5 18.5
-vwire m1 13.5 -5.2 $y_vhead
-via12 13.5 $y_vhead
-via23 13.5 $y_vhead
+hwire m1 -5.2 $x_feed 18.5
+vwire m1 $x_feed -5.2 $y_vhead
+via12 $x_feed $y_vhead
+via23 $x_feed $y_vhead
 vwire m1 20.5 $top_t -5.0
 
 # CLAMP

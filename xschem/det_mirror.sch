@@ -49,19 +49,20 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 220 -320 0 0 {name=MH w=6u l=0.5u ng=1 m=1 model=
 C {lab_pin.sym} 240 -320 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 700 -220 0 1 {name=l9 lab=vhead}
 T {power-down header, 20 mV at 22 uA, long for leakage} 260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MD w=4u l=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MD w=4u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -120 0 1 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -120 0 0 {name=MO1 w=4u l=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -120 0 0 {name=MO1 w=4u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -120 0 1 {name=l3 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=MO2 w=4u l=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -120 0 0 {name=MO2 w=4u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -120 0 0 {name=MO3 w=4u l=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -120 0 0 {name=MO3 w=4u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -120 0 1 {name=l5 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -120 0 0 {name=MO4 w=4u l=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -120 0 0 {name=MO4 w=4u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -120 0 1 {name=l6 lab=vdd}
 T {diode MD and output units MO1 to MO4, N = 4} 60 -290 0 0 0.2 0.2 {}
 T {4u x 0.6u: a larger pair slowed the d node,} 60 -270 0 0 0.2 0.2 {}
 T {and the output settled late after a mode change at ss_cold} 60 -250 0 0 0.2 0.2 {}
+T {MD, MO1 to MO4 one 4u finger each: every finger is a device after extraction} 60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RL1 w=1u l=81u m=1 model=rppd body=vss spiceprefix=X b=0}
 C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=RL2 w=1u l=81u m=1 model=rppd body=vss spiceprefix=X b=0}
 C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=RL3 w=1u l=81u m=1 model=rppd body=vss spiceprefix=X b=0}
