@@ -18,12 +18,12 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, mode 0, 25 mV. With V0 near 0.2 V at tt, a PTAT V0 falls to 0.17 V at -20 C and 25 mV reads under the window. Replica mismatch fails the mismatch row at tt.
      - high
      - V0 = 0.30 V at tt, PTAT, reference resistor and Rl built from one 1 um rppd unit, replica four times M1, M1 24 um wide.
-     - v0: V0 = 0.343 V at tt, 0.257 V at ss_cold, 0.463 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.223 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
+     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.231 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
    * - DR2
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
-     - Mean current at the window top 2 uA or less. M1 and the replica units are 24 um wide, so the peak stays far from strong inversion, and Cc is 150 fF against about 32 fF on the drawn gate node (k near 0.82).
-     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.102 at tt, 0.198 at ss_cold and 0.059 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 8.82 V/V at tt, 10.64 V/V at ss_cold, 6.99 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot. zin: Cin 26.4 fF or less, impedance 1006 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
+     - Mean current at the window top 2 uA or less. M1 and the replica units are 24 um wide, so the peak stays far from strong inversion, and Cc is 150 fF; M1 and each replica unit are drawn as four fingers of 6 um.
+     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.089 at tt, 0.169 at ss_cold and 0.060 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 9.19 V/V at tt, 11.24 V/V at ss_cold, 7.13 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot. zin: Cin 24.5 fF or less, impedance 1086 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
@@ -33,7 +33,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
      - pd header in series with the mirror's sources.
-     - supply: 18.9 nA at ff_hot with 400 mV on rf (the controller's cells are not in it yet, see S1).
+     - supply: 14.7 nA at ff_hot with 400 mV on rf (the controller's cells are not in it yet, see S1).
    * - DR5
      - The ladder sinks iladder from g_rep, so the replica carries irep - iladder and V0 halves.
      - medium
@@ -42,8 +42,8 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
    * - DR6
      - ss_cold, wake in mode 3. Reference, gate bias and output settle one after another in 1.06 to 1.16 us.
      - high
-     - Wake budget set at ss_cold. The output pole is 12.6 ns at ss_cold with no filter capacitor, the gate time constant Rb (Cc + Cg) is near 8 ns, and the bench runs modes 3 and 7.
-     - wake: 409 ns at tt, 642 ns at ss_cold, 251 ns at ff_hot, worst of modes 3 and 7.
+     - Wake budget set at ss_cold. The output pole is 11.9 ns at ss_cold with no filter capacitor, the gate time constant Rb (Cc + Cg) is near 8 ns, and the bench runs modes 3 and 7.
+     - wake: 395 ns at tt, 627 ns at ss_cold, 241 ns at ff_hot, worst of modes 3 and 7.
    * - DR7
      - ss_cold, a held mode low in its window. Blanking of four cycles ends before the output has settled and the held mode is lost.
      - medium
@@ -53,7 +53,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, a step from 25 to 250 mV with Rl Cf = 48 ns leaves 7% of the step at the sample, so valid rises on the wrong mode.
      - medium
      - Output pole 20 ns or less at ss_cold (det_mirror row mirror_tau).
-     - det_mirror: output pole 11.5 ns at tt, 12.6 ns at ss_cold, 10.4 ns at ff_hot on the extracted mirror. loop counts decisions to the first valid that holds until the next event. A mirror pair of four times the gate area slowed the d node; the pair is back at 4u x 0.6u. The case itself is seen at ss_cold: in the search after the wake into 150 mV, valid rises on a sample taken while the output still falls, and the search then misses (listed in signoff/pending, doc/failures).
+     - det_mirror: output pole 10.9 ns at tt, 11.9 ns at ss_cold, 9.8 ns at ff_hot on the extracted mirror. loop counts decisions to the first valid that holds until the next event. A mirror pair of four times the gate area slowed the d node; the pair is back at 4u x 0.6u. The case itself is seen at ss_cold, and the output pole is not its cause: after a large mode move the gate bias settles through the tap switch, the ladder, the replica diode and Rb. settle (``make settle``, not in CI): the output comes within 10% of its final value 294 ns after a move from mode 0 to 4 at 150 mV and 481 ns after a move from 0 to 7 at 275 mV at ss_cold (164 and 312 ns at tt). In the loop's search after the wake into 150 mV at ss_cold, valid rises on a sample taken while the output still falls and then drops, and the search misses. The case does not hold for the circuit as built: function and settle at ss_cold are listed in signoff/pending with three attempts (doc/failures).
    * - DR9
      - ff_hot, power-down. The controller's flops leak tens of nA, so 100 nA is met only by leaving the logic out.
      - medium
@@ -73,7 +73,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, mode 7. g_rep near 0.27 V puts the ladder's foot near 0.1 V.
      - medium
      - Shared source node vsrc near 0.19 V (see S2).
-     - v0: foot at 0.346 V at tt, 0.422 V at ss_cold, 0.280 V at ff_hot (project row ladder_foot, 0.1 V or more).
+     - v0: foot at 0.325 V at tt, 0.401 V at ss_cold, 0.262 V at ff_hot (project row ladder_foot, 0.1 V or more).
    * - S1
      - ff_hot, power-down. Some 16 flops of the controller leak 160 nA to 1.6 uA, above the whole limit.
      - high
@@ -83,7 +83,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, mode 7. A 2 uA window top needs IB0 near 30 nA, which the 0.13 um nMOS reaches near Vgs = 0, so the ladder's sink has no headroom.
      - high
      - Held: an Id-Vgs sweep gave 34 mV at ff_hot. M1 and the replica share vsrc, lifted near 0.19 V by 10 kohm with a 15 uA standing current and 1 pF.
-     - v0: foot 0.280 V at ff_hot. transfer: highest amplitude 305.8 mV at tt.
+     - v0: foot 0.262 V at ff_hot. transfer: highest amplitude 305.8 mV at tt.
    * - S3
      - A decision clock left running in power-down switches more charge than 100 nA pays for.
      - medium
@@ -108,7 +108,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. The slope's 25 ps step was compared with 15 ps (edges within 0.6 mV) and the loop's settings with finer ones (same decisions at tt and ff_hot); the transfer at 30 ps, the wake at 50 ps and the supply at 60 ps were not compared with finer steps on the final netlists. CI took 110 CPU minutes and 24 minutes on 8 cores, with the benches that existed before this change taking most of it, against the 60 CPU minutes aimed at.
+     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. CI on commit 2556864: 77.3 CPU minutes and 13 minutes on 8 cores; on 7f9a262, with the same benches but the mirror of two fingers, 69.0 CPU minutes. The benches that existed before this change took 72 and 65 CPU minutes of those (summed from their run folders: loop 26 and 23, slope 20 and 19, wake 11, transfer 7.5 and 6.5, supply 5.2 and 4.5), against the 60 aimed at. Not met: the loop alone needs 8 to 10 CPU minutes a corner.
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium

@@ -23,59 +23,59 @@ M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resist
 
 ## Results
 
-Figures from `signoff run signoff/misdet.toml` in CI (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI on commit 2556864 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Chord slope, mode 3, 4 GHz | 6 V/V or more | 8.82 V/V | 10.64 V/V | 6.99 V/V | slope |
-| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.71 V/V least | | | slope |
-| Input impedance, 2 to 6 GHz | 800 ohm or more | 1015 ohm | 1006 ohm | 1028 ohm | zin |
-| Input capacitance | 30 fF or less | 26.2 fF | 26.4 fF | 25.9 fF | zin |
-| Wake-up, modes 3 and 7 | 1000 ns or less | 409 ns | 642 ns | 251 ns | wake |
+| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.19 V/V | 11.24 V/V | 7.13 V/V | slope |
+| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.96 V/V least | | | slope |
+| Input impedance, 2 to 6 GHz | 800 ohm or more | 1094 ohm | 1086 ohm | 1107 ohm | zin |
+| Input capacitance | 30 fF or less | 24.3 fF | 24.5 fF | 24.1 fF | zin |
+| Wake-up, modes 3 and 7 | 1000 ns or less | 395 ns | 627 ns | 241 ns | wake |
 | Decisions after a 250 mV step | 8 or fewer | 3 | no count (listed) | 2 | loop |
 | Steps that end without a valid mode | 0 | 0 | 2 (listed) | 0 | loop |
-| Least overlap of adjacent modes | 10 mV or more | 55.3 mV | | | transfer |
+| Least overlap of adjacent modes | 10 mV or more | 53.0 mV | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0.1 mV | | | transfer |
-| Highest amplitude covered | 250 mV or more | 307.3 mV | | | transfer |
-| Active power | 100 uW or less | 38.4 uW | | | supply |
-| Power-down current, 400 mV on rf | 100 nA or less | | | 18.9 nA | supply |
+| Highest amplitude covered | 250 mV or more | 301.9 mV | | | transfer |
+| Active power | 100 uW or less | 38.6 uW | | | supply |
+| Power-down current, 400 mV on rf | 100 nA or less | | | 14.7 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
-| Phase margin of the ladder sink's loop | 45 deg or more | 82.9 deg | 78.4 deg | 83.9 deg | stab |
+| Phase margin of the ladder sink's loop | 45 deg or more | 83.1 deg | 79.1 deg | 83.9 deg | stab |
 
-Stretch: the chord slope reaches 8.82 V/V at tt against 12 V/V.
+Stretch: the chord slope reaches 9.19 V/V at tt against 12 V/V.
 
 The project's own rows hold the plan's budgets where a block's behaviour decides a specification row.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Mode 0 output, no carrier | 0.22 V or more | 0.343 V | 0.257 V | 0.463 V | v0 |
-| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.223 V | | | v0 |
-| Ladder foot in mode 0 | 0.1 V or more | 0.346 V | 0.422 V | 0.280 V | v0 |
+| Mode 0 output, no carrier | 0.22 V or more | 0.346 V | 0.260 V | 0.474 V | v0 |
+| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.231 V | | | v0 |
+| Ladder foot in mode 0 | 0.1 V or more | 0.325 V | 0.401 V | 0.262 V | v0 |
 | Mean ladder step, 8 samples | 18 to 30 mV | 19.1 to 25.2 mV | | | v0 |
 | comp_lo trip point, 8 samples | 185 to 215 mV | 196.0 to 206.4 mV | | | comp |
 | comp_hi trip point, 8 samples | 810 to 890 mV | 841.4 to 855.6 mV | | | comp |
 | Comparator decision, 20 mV overdrive, worse of the two | 60 ns or less | 35.1 ns | 32.7 ns | 39.4 ns | comp |
-| Peak inversion coefficient of M1 | 0.3 or less | 0.102 | 0.198 | 0.059 | slope |
+| Peak inversion coefficient of M1 | 0.3 or less | 0.089 | 0.169 | 0.060 | slope |
 | First decision after a held power-down is valid | 1 | 1 | 1 | 1 | loop |
 
 Each drawn block has a configuration of its own (kind analog), with DRC, LVS and one row on the extracted block alone.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| det_core | input impedance, 2 to 6 GHz | 800 ohm or more | 1014 ohm | 1006 ohm | 1026 ohm | 2175 um2 |
-| det_core | input capacitance | 30 fF or less | 26.2 fF | 26.4 fF | 25.9 fF | |
-| det_mirror | mirror ratio at 0.6 and 1.6 uA | 3.6 to 4.4 | 4.18 | 3.78 | 4.22 | 3664 um2 |
-| det_mirror | output time constant | 20 ns or less | 11.5 ns | 12.6 ns | 10.4 ns | |
+| det_core | input impedance, 2 to 6 GHz | 800 ohm or more | 1093 ohm | 1086 ohm | 1104 ohm | 1856 um2 |
+| det_core | input capacitance | 30 fF or less | 24.3 fF | 24.4 fF | 24.1 fF | |
+| det_mirror | mirror ratio at 0.6 and 1.6 uA | 3.6 to 4.4 | 4.19 | 3.78 | 4.23 | 3664 um2 |
+| det_mirror | output time constant | 20 ns or less | 10.9 ns | 11.9 ns | 9.8 ns | |
 | mode_ladder | spread of the seven steps | 5 % or less | 0.0004 % | 0.0007 % | 0.0084 % | 616 um2 |
 | mode_ladder | mean step | 12 to 32 mV | 22.9 mV | 27.1 mV | 17.8 mV | |
 
-The loop misses two of its three events at ss_cold: after the search leaves a clipped output for mode 3, the output stays near 1.02 V for a whole cycle, although the detector path alone settles at 0.41 V there. The rows function and settle are listed in signoff/pending until the cause is found (doc/failures).
+The loop misses two of its three events at ss_cold. After a large mode move the gate bias settles through the tap switch, the ladder, the replica diode and Rb: `make settle` (benches/settle.sp on the extracted blocks) gives 294 ns to within 10% for a move from mode 0 to 4 at 150 mV and 481 ns from 0 to 7 at 275 mV at ss_cold (164 and 312 ns at tt). The controller samples 125 ns after a move, so in the search after the wake a valid rises on a falling output and drops at the next decision, and the bounds it leaves need more decisions after the 250 mV step than the bench gives before its power-down. The rows function and settle are listed in signoff/pending with three attempts (doc/failures/loop-ss-cold-search.md).
 
-The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: the drawn gate node carries about 32 fF, and Cc is held at 150 fF so that Cin stays near 26 fF (doc/failures). The chord slope at ff_hot is 6.99 V/V against the plan's 7.5 V/V.
+The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 24.5 fF and 1086 ohm at worst (doc/failures). The chord slope at ff_hot is 7.13 V/V against the plan's 7.5 V/V.
 
 ![Transfer curves](doc/transfer_tt.png)
 
-The curves above are the transfer bench at tt from that CI run, drawn by `make plots` (doc/plots/transfer.py). Each mode is ramped up and then down over 210 ns each way, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
+The curves above are the transfer bench at tt from that CI run (its transfer.txt), drawn by doc/plots/transfer.py; `make plots` redraws them from a fresh run. Each mode is ramped up and then down over 210 ns each way, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
 
 The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
@@ -87,7 +87,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf | in | probed node, AC-coupled (26 fF at most, extracted) |
+| rf | in | probed node, AC-coupled (24.5 fF at most, extracted) |
 | out | out | detector output, 0.2 to 0.85 V inside the window |
 | vref_lo, vref_hi | in | 0.2 V and 0.85 V window thresholds, divider taps of up to 50 kohm |
 | pd | in | power-down, high to sleep |
@@ -113,11 +113,12 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 - `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
 - `make test` runs the tests and the sign-off as CI does: `make check`, then `signoff run` on every configuration in signoff/ (misdet.toml and the three drawn blocks).
 - `make crossings` runs the shortest bench of each block at the corner crossings that CI does not run and writes doc/crossings.rst.
+- `make settle` records how the output settles after the largest mode moves, at ss_cold and tt (benches/settle.sp; not in CI).
 - `make plots` redraws the transfer plot and the layout pictures in doc/.
 
 `make check` runs the tests of the bench measurements and of gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run took 110 CPU minutes and 24 minutes on 8 cores. The longest benches are the loop (13 to 20 CPU minutes a corner), the slope (eleven runs of 2 to 3 minutes with the mismatch samples), the wake (about 4 minutes a corner) and the transfer (about 12 minutes). Magic extracts every finger as a device of its own, so the extracted core costs about half as much again to simulate as its schematic. The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit 2556864 took 77.3 CPU minutes and 13 minutes on 8 cores; the same benches on the commit before it took 69.0 CPU minutes, and the machine's speed, not the circuit, made most of that difference. The longest benches (CPU minutes from the run folders of the first figure) are the loop (8 to 10 a corner), the slope (eleven runs of under 2 minutes with the mismatch samples), the wake (3.6 a corner), the transfer (7.5) and the supply (2.6 a corner). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
@@ -129,6 +130,6 @@ A whole CI run took 110 CPU minutes and 24 minutes on 8 cores. The longest bench
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the measurement script of the ramp, wake-up and loop benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the corner crossings, run by `make crossings` and not by CI |
+| sweeps/ | the corner crossings and the settling record, run by `make crossings` and `make settle` and not by CI |
 | tests/ | tests of the measurements, the controller testbench and the planted faults |
 | doc/ | design review table, crossing results, layout pictures and notes on the design failures met |
