@@ -108,7 +108,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. CI on commit 2556864: 77.3 CPU minutes and 13 minutes on 8 cores; on 7f9a262, with the same benches but the mirror of two fingers, 69.0 CPU minutes. The benches that existed before this change took 72 and 65 CPU minutes of those (summed from their run folders: loop 26 and 23, slope 20 and 19, wake 11, transfer 7.5 and 6.5, supply 5.2 and 4.5), against the 60 aimed at. Not met: the loop alone needs 8 to 10 CPU minutes a corner.
+     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. CI on commit 2556864: 77.3 CPU minutes and 13 minutes on 8 cores; on 7f9a262, with the same benches but the mirror of two fingers, 69.0 CPU minutes. The benches that existed before this change took 72 and 65 CPU minutes of those (summed from their run folders: loop 26 and 23, slope 20 and 19, wake 11, transfer 7.5 and 6.5, supply 5.2 and 4.5), against the 60 aimed at. On two cores (the same CI under taskset, commit 1e953fa) the whole CI took 71.5 CPU minutes and 36 minutes. Not met: the loop alone needs 8 to 10 CPU minutes a corner.
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium

@@ -118,7 +118,7 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 
 `make check` runs the tests of the bench measurements and of gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit 2556864 took 77.3 CPU minutes and 13 minutes on 8 cores; the same benches on the commit before it took 69.0 CPU minutes, and the machine's speed, not the circuit, made most of that difference. The longest benches (CPU minutes from the run folders of the first figure) are the loop (8 to 10 a corner), the slope (eleven runs of under 2 minutes with the mismatch samples), the wake (3.6 a corner), the transfer (7.5) and the supply (2.6 a corner). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit 2556864 took 77.3 CPU minutes and 13 minutes on 8 cores; the same benches on the commit before it took 69.0 CPU minutes, and the machine's speed, not the circuit, made most of that difference. On two cores (the same CI under `taskset -c 0,1`, commit 1e953fa) it took 71.5 CPU minutes and 36 minutes, within the 120 minutes CI gets there. The longest benches (CPU minutes from the run folders of the first figure) are the loop (8 to 10 a corner), the slope (eleven runs of under 2 minutes with the mismatch samples), the wake (3.6 a corner), the transfer (7.5) and the supply (2.6 a corner). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
