@@ -75,7 +75,7 @@ crossings: netlist rtl layout
 	  "signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" || exit 1; \
 	exit $$status
 
-# settling after the largest mode moves, at the corner where it is slowest; a record that CI does not run
+# settling after the largest mode moves, at ss_cold where it is slowest and at tt; a record that CI does not run
 settle: netlist layout
 	signoff sim sweeps/settle.toml settle --corner ss_cold,tt --samples 0 --out build/settle
 
