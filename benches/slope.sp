@@ -18,7 +18,7 @@ rdiv_bot vref_lo 0 40k
 * 70 to 230 mV and back at 0.5 mV/ns, which covers the mode 3 window at every corner and sample.
 * The measure averages the two ramps, which cancels the output's lag only to first order: at 1 mV/ns the
 * chord read 12% below the same bench at 0.5 mV/ns. Steps of 40 ps (6 a carrier period) moved the window
-* edges by 0.15 mV from 25 ps on the extracted core at tt (130.16 and 186.76 mV against 130.20 and 186.91).
+* edges by 0.15 mV from 25 ps at tt, on the extracted core drawn before in twelve-finger units (130.16 and 186.76 mV against 130.20 and 186.91).
 venv env 0 pwl(0 70m 40n 70m 360n 230m 680n 70m)
 bport port 0 v = v(env) * sin(2 * pi * 4e9 * time)
 rport port p1 50
