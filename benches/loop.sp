@@ -16,7 +16,7 @@ xcwclk clk 0 cparasitic C=5f
 * RESET AND POWER-DOWN
 vrst rst_src 0 pwl(0 0 50n 0 52n {vdd})
 rrst rst_src rst_n 1k
-vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 152n 0 3450n 0 3452n {vdd} 3650n {vdd} 3652n 0)
+vpd pd_src 0 pwl(0 {vdd} 150n {vdd} 152n 0 5450n 0 5452n {vdd} 5650n {vdd} 5652n 0)
 rpd pd_src pd 1k
 
 * THRESHOLDS, TAPS OF A DIVIDER FROM A 1.0 V REFERENCE
@@ -26,9 +26,10 @@ rdiv_mid vref_hi vref_lo 130k
 rdiv_bot vref_lo 0 40k
 
 * RF PORT: 50 ohm, then 1 nH with Q = 10 at 2.4 GHz (1.5 ohm)
-* 150 mV from the start, so the first wake needs a search from mode 0; the step to 250 mV comes
-* after that search has ended, and 250 mV is held through the second power-down.
-venv env 0 pwl(0 150m 2450n 150m 2452n 250m)
+* 150 mV from the start, so the first wake needs a search from mode 0. Each search gets the eight
+* decisions that the specification allows: the step to 250 mV comes eight decisions after the first,
+* and the second power-down, with 250 mV held, eight decisions after the step.
+venv env 0 pwl(0 150m 3450n 150m 3452n 250m)
 bport port 0 v = v(env) * sin(2 * pi * 2.4e9 * time)
 rport port p1 50
 lser p1 p2 1n
@@ -63,12 +64,12 @@ set xtrtol=50
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd)
-tran 100p 5250n 0 100p
+tran 100p 7250n 0 100p
 let mode_v = 4 * (v(mode2) gt 0.6) + 2 * (v(mode1) gt 0.6) + (v(mode0) gt 0.6)
-meas tran mode_wake find mode_v at=2440n
-meas tran mode_high find mode_v at=3440n
-meas tran mode_held find mode_v at=3640n
-meas tran mode_end find mode_v at=5240n
+meas tran mode_wake find mode_v at=3440n
+meas tran mode_high find mode_v at=5440n
+meas tran mode_held find mode_v at=5640n
+meas tran mode_end find mode_v at=7240n
 wrdata loop.txt v(clk) v(valid) mode_v v(out)
 .endc
 .end

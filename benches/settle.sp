@@ -2,8 +2,9 @@ misdet settle: output after the largest mode moves of a search, detector path wi
 .include $ROOT/spice/misdet.spice
 * Run 1: mode 0 to mode 4 at 150 mV, the first move of the search after the loop's wake.
 * Run 2: mode 0 to mode 7 at 275 mV, the largest move. Mode 0 clips in both, so the bias path moves from its
-* clipped state. The controller samples the comparators 125 ns after a move (the falling clock edge), so
-* out_sample is the output 118 ns after the selects switch, and t10_ns the time to within 10% of the final value.
+* clipped state. The controller samples the comparators 125 ns after a move (the falling clock edge) and,
+* unless that reading is past the far threshold, again 375 ns after it. sample is the output 118 ns after the
+* selects switch, resample 368 ns after, and t10_ns the time to within 10% of the final value.
 .param m=4 amp=150m
 
 * SUPPLY AND CONTROLS
@@ -71,11 +72,13 @@ save v(out)
 tran 50p 1400n 0 50p
 meas tran final4 avg v(out) from=1300n to=1400n
 meas tran sample4 avg v(out) from=815n to=820n
+meas tran resample4 avg v(out) from=1065n to=1070n
 let lim4 = 1.1 * final4
 meas tran t10_4 when v(out)=$&lim4 fall=last
 let t10_mode4_ns = (t10_4 - 702e-9) * 1e9
 echo "final_mode4_v = $&final4"
 echo "sample_mode4_v = $&sample4"
+echo "resample_mode4_v = $&resample4"
 echo "t10_mode4_ns = $&t10_mode4_ns"
 alterparam m=7
 alterparam amp=275m
@@ -83,11 +86,13 @@ reset
 tran 50p 1400n 0 50p
 meas tran final7 avg v(out) from=1300n to=1400n
 meas tran sample7 avg v(out) from=815n to=820n
+meas tran resample7 avg v(out) from=1065n to=1070n
 let lim7 = 1.1 * final7
 meas tran t10_7 when v(out)=$&lim7 fall=last
 let t10_mode7_ns = (t10_7 - 702e-9) * 1e9
 echo "final_mode7_v = $&final7"
 echo "sample_mode7_v = $&sample7"
+echo "resample_mode7_v = $&resample7"
 echo "t10_mode7_ns = $&t10_mode7_ns"
 .endc
 .end

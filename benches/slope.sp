@@ -15,11 +15,14 @@ rdiv_top ref vref_hi 30k
 rdiv_mid vref_hi vref_lo 130k
 rdiv_bot vref_lo 0 40k
 * RF PORT: 50 ohm, then 1 nH with Q = 10 at 4 GHz (2.5 ohm)
-* 70 to 230 mV and back at 0.5 mV/ns, which covers the mode 3 window at every corner and sample.
-* The measure averages the two ramps, which cancels the output's lag only to first order: at 1 mV/ns the
-* chord read 12% below the same bench at 0.5 mV/ns. Steps of 40 ps (6 a carrier period) moved the window
-* edges by 0.15 mV from 25 ps at tt, on the extracted core drawn before in twelve-finger units (130.16 and 186.76 mV against 130.20 and 186.91).
-venv env 0 pwl(0 70m 40n 70m 360n 230m 680n 70m)
+* 70 to 220 mV and back at 0.75 mV/ns, which covers the mode 3 window at every corner and sample
+* (a start at 90 mV missed the 0.3 V crossing at ff_hot with 1.08 V). The measure averages the two
+* ramps, which cancels the output's lag only to first order, so the chord errs low. A ramp of 0.75 mV/ns
+* over 80 to 220 mV read 1.0% lower than 0.5 mV/ns over 70 to 230 mV at ff_hot (6.98 V/V), 3.2% at tt
+* and 4.4% at ss_cold, on the extracted core with Rb of 13 kohm.
+* Steps of 40 ps (6 a carrier period) moved the window edges by 0.15 mV from 25 ps at tt, on the
+* extracted core drawn before in twelve-finger units (130.16 and 186.76 mV against 130.20 and 186.91).
+venv env 0 pwl(0 70m 40n 70m 240n 220m 440n 70m)
 bport port 0 v = v(env) * sin(2 * pi * 4e9 * time)
 rport port p1 50
 lser p1 p2 1n
@@ -51,7 +54,7 @@ let target = 0.618 * vecmax(gm_id)
 meas dc ispec find id_spec when gm_id=target cross=last
 set ispec_amps = "$&ispec"
 save v(out) v(rf) @n.xcopy.nsg13_lv_nmos[ids]
-tran 40p 680n 0 40p
+tran 40p 440n 0 40p
 wrdata slope.txt v(out) v(rf)
 * peak channel current, without the displacement currents of the terminals, until out first reaches 0.8 V
 meas tran t_top when v(out)=0.8 cross=1

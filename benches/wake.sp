@@ -27,16 +27,17 @@ clo lo 0 3f
 chi hi 0 3f
 
 .control
+* 1 us runs: the same waveforms at ss_cold cut at 1 us gave a wake 2 ns shorter than at 1.15 us (554 ns).
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 50p 1.15u 0 50p
+tran 50p 1u 0 50p
 wrdata wake_mode3.txt v(out)
 alterparam mode=7
 alterparam amp=275m
 reset
-tran 50p 1.15u 0 50p
+tran 50p 1u 0 50p
 wrdata wake_mode7.txt v(out)
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3, and the loop bench found S4 during the build. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
 
 Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_mirror and mode_ladder extracted from their layout and the other blocks simulated from their schematics, unless a row says otherwise. The bench is named in the last column.
 
@@ -89,6 +89,11 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - medium
      - Held in part. The controller gates its clock at the root while pd is high, with a latch-based gate, so only the two synchroniser flops and the gate see the clock. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock still drew 70 nA at ff_hot, so the clock must also stop at the macro's edge in power-down. This goes with the switched supply of S1.
      - Controller testbench runs pd with the clock running and stopped. The supply bench does not yet hold the controller's cells (S1).
+   * - S4
+     - ss_cold, search after a wake into 150 mV, moves 0, 4. The gate bias settles through Rb, the tap switch, the ladder and the replica diode, so 125 ns after a move the output is still several times its final value. Valid rises on mode 4 while the output falls through the window and drops at the next decision, and the search misses the bench's timeline. DR8 budgeted only the output pole.
+     - high
+     - Rb cut from 55 to 13 kohm at tt. The controller acts on a reading after a move only if settling cannot change it (lo after a move up, hi after a move down), and otherwise reads again 375 ns after the move. A search from a held mode takes seven decisions at most. Four times the ladder current settled faster but raised the V0 spread to 24% and was not kept.
+     - Controller testbench: a stand-in whose first sample after a move reads the neighbouring mode on the old side (the former controller fails it). loop (6.75 us version, `signoff sim signoff/misdet.toml loop --samples 0`): no miss at any corner; at ss_cold the wake search takes 7 decisions, because mode 4 settles at 0.200 V on the threshold and its valid drops once, and the step 5.
    * - DR13
      - Every corner, every pd rising edge. The keeper can take 000 or a mix of two modes before it closes, and the ladder wakes in mode 0.
      - high

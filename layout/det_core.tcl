@@ -245,11 +245,13 @@ set bottom [expr {$cc_y - 1.8}]
 rect metal6 [expr {$c - 1.0}] $bottom [expr {$c + 1.0}] [expr {$cc_y + 4.0}]
 
 # GATE RESISTOR RB, right of Cc
+# Its top head stays level with the gate strip, vb runs down to the edge on Metal2.
+set rb_l 4.0
 set rb_x [expr {$c + $cc_half + 0.9}]
-set rb_y [expr {$bottom + 0.1}]
-place rhigh RB $rb_x $rb_y w 0.5 l 17 guard 0 bar 0
+set rb_y [expr {$bottom + 0.1 + 17.0 - $rb_l}]
+place rhigh RB $rb_x $rb_y w 0.5 l $rb_l guard 0 bar 0
 set rb_cx [expr {$rb_x + 0.25}]
-set rb_top [expr {$rb_y + 17.86}]
+set rb_top [expr {$rb_y + $rb_l + 0.86}]
 set head [expr {$rb_top - 0.185}]
 rect metal2 [expr {$rb_cx - 0.2}] [expr {$head - 0.25}] [expr {$rb_cx + 0.2}] [expr {$head + 0.18}]
 via via2 $rb_cx [expr {$head - 0.1}] [expr {$head + 0.1}]

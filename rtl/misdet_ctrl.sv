@@ -26,6 +26,9 @@ module misdet_ctrl (
   logic       gated_clk;
   logic       lo_sample;
   logic       hi_sample;
+  logic       moved;          // the mode changed on the last decision
+  logic       moved_up;       // to a higher mode, so the output falls
+  logic       settled;
   logic [2:0] blank_count;
   logic       blanking;
   logic [2:0] low_bound;
@@ -79,6 +82,15 @@ module misdet_ctrl (
     if (sleep)         blank_count <= SYNC_CYCLES;
     else if (blanking) blank_count <= blank_count + 3'd1;
 
+  // SETTLING
+  // After a move the output approaches its new level from the side it came
+  // from, and at ss_cold it is still on its way at the sample, 125 ns on.
+  // Only a reading past the far threshold is certain then. Any other reading
+  // holds the mode for one cycle and is taken again 375 ns after the move.
+  assign settled = !moved
+                || ( moved_up && lo_sample && !hi_sample)
+                || (!moved_up && hi_sample && !lo_sample);
+
   // SEARCH
   // A miss that crosses the bounds means the amplitude has moved. The bounds
   // then restart from the full range with this miss already applied, so the
@@ -90,7 +102,9 @@ module misdet_ctrl (
     next_over  = 1'b0;
     next_under = 1'b0;
 
-    if (!lo_sample && !hi_sample) begin
+    if (!settled) begin
+      // hold and sample again
+    end else if (!lo_sample && !hi_sample) begin
       next_valid = 1'b1;
       next_low   = MODE_LOW;
       next_high  = MODE_HIGH;
@@ -117,7 +131,7 @@ module misdet_ctrl (
     bound_sum = {1'b0, next_low} + {1'b0, next_high};
 
     // both comparators at once cannot come from one output, so hold
-    if (next_valid || next_over || next_under || (lo_sample && hi_sample))
+    if (!settled || next_valid || next_over || next_under || (lo_sample && hi_sample))
       next_mode = mode;
     else
       next_mode = 3'(bound_sum >> 1);
@@ -136,12 +150,16 @@ module misdet_ctrl (
       valid      <= 1'b0;
       over       <= 1'b0;
       under      <= 1'b0;
+      moved      <= 1'b0;
+      moved_up   <= 1'b0;
     end else if (!blanking) begin
       low_bound  <= next_low;
       high_bound <= next_high;
       valid      <= next_valid;
       over       <= next_over;
       under      <= next_under;
+      moved      <= next_mode != mode;
+      moved_up   <= next_mode > mode;
     end
 
   // THERMOMETER CODE

@@ -14,9 +14,9 @@ C {iopin.sym} 1200 -200 3 0 {name=p7 lab=vsrc}
 C {sg13g2_pr/cap_cmim.sym} -230 120 3 0 {name=CC w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 T {150 fF: k near 0.85 against the drawn gate,} -300 30 0 0 0.15 0.15 {}
 T {a larger Cc adds its plate to Cin} -300 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} -120 190 2 0 {name=RB w=0.5u l=17u m=1 model=rhigh body=vss spiceprefix=X b=0}
-T {50 k: far above 1/(2 pi f Cg),} -100 175 0 0 0.15 0.15 {}
-T {gate settles in 6 ns} -100 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} -120 190 2 0 {name=RB w=0.5u l=4u m=1 model=rhigh body=vss spiceprefix=X b=0}
+T {13 k: far above 1/(2 pi f Cg),} -100 175 0 0 0.15 0.15 {}
+T {and short, so the gate follows a move} -100 190 0 0 0.15 0.15 {}
 N -340 120 -260 120 {lab=rf}
 N -200 120 -120 120 {lab=gate}
 N -120 120 -20 120 {lab=gate}

@@ -4,8 +4,8 @@ module misdet_ctrl_tb;
 
   localparam time HALF_PERIOD   = 125ns;   // 4 MHz decision clock
   localparam int  AMPLITUDE_MV  = 150;
-  localparam int  FRESH_LIMIT   = 4;       // decisions from a held mode
-  localparam int  MOVED_LIMIT   = 6;       // a move during a search costs two more at most
+  localparam int  FRESH_LIMIT   = 7;       // from a held mode: a miss, then three moves that each may wait once
+  localparam int  MOVED_LIMIT   = 11;      // a move during a search costs four more at most
   localparam int  WAKE_EDGES    = 6;       // five blanked from the release, synchroniser included, one decision
   localparam int  MESSAGE_LIMIT = 40;
   localparam int  ABOVE         = 8;       // set index for an amplitude above every window
@@ -34,7 +34,25 @@ module misdet_ctrl_tb;
   logic wake_lo      = 1'b0;
   logic wake_hi      = 1'b0;
 
-  always @(mode or amplitude_mv or table_serial or pd or wake_lo or wake_hi)
+  // With lag set, the first sample after a move reads the mode next to the
+  // new one on the side of the old, as an output still settling would.
+  bit         lag       = 1'b0;
+  logic [2:0] read_mode = 3'd0;
+  logic [2:0] last_mode = 3'd0;
+
+  always @(mode) begin
+    if (lag && mode > last_mode)
+      read_mode = mode - 3'd1;
+    else if (lag && mode < last_mode)
+      read_mode = mode + 3'd1;
+    else
+      read_mode = mode;
+    last_mode = mode;
+  end
+
+  always @(negedge clk) #1ns read_mode = mode;
+
+  always @(read_mode or amplitude_mv or table_serial or pd or wake_lo or wake_hi)
     if (pd) begin
       lo = 1'b0;
       hi = 1'b0;
@@ -42,8 +60,8 @@ module misdet_ctrl_tb;
       lo = wake_lo;
       hi = wake_hi;
     end else begin
-      lo = amplitude_mv < window_low[mode];
-      hi = amplitude_mv > window_high[mode];
+      lo = amplitude_mv < window_low[read_mode];
+      hi = amplitude_mv > window_high[read_mode];
     end
 
   // Windows 10 mV apart, wide enough that exactly modes first..last hold
@@ -313,7 +331,10 @@ module misdet_ctrl_tb;
     check(mode == 3'd0 && valid, "after reset, mode 0 and valid");
     gate_watch = 1'b1;
 
-    // every start mode against every contiguous set, ends included
+    // every start mode against every contiguous set, ends included, with
+    // outputs that settle at once and with outputs that lag by a mode
+    for (int pass = 0; pass < 2; pass++) begin
+    lag = pass;
     for (int start = 0; start < 8; start++)
       for (int first = BELOW; first <= ABOVE; first++)
         for (int last = first; last <= ABOVE; last++) begin
@@ -322,7 +343,8 @@ module misdet_ctrl_tb;
           start_at(start);
           load_set(first, last);
           settle(FRESH_LIMIT, count);
-          check_result(first, last, count, FRESH_LIMIT, $sformatf("from mode %0d", start));
+          check_result(first, last, count, FRESH_LIMIT,
+                       $sformatf("from mode %0d, lag %0d", start, lag));
           check_hold(3, "set");
         end
 
@@ -342,7 +364,8 @@ module misdet_ctrl_tb;
             load_set(moved, moved);
             settle(MOVED_LIMIT, count);
             check_result(moved, moved, count, MOVED_LIMIT,
-                         $sformatf("from mode %0d toward %0d, moved after %0d", start, target, steps));
+                         $sformatf("from mode %0d toward %0d, moved after %0d, lag %0d",
+                                   start, target, steps, lag));
           end
 
     // nominal windows, every pair of amplitudes from 10 to 300 mV
@@ -358,8 +381,10 @@ module misdet_ctrl_tb;
           check_result(ABOVE, ABOVE, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
         else
           check(count >= 1 && count <= FRESH_LIMIT && valid && holds(mode),
-                $sformatf("%0d to %0d mV in %0d decisions", from_mv, to_mv, count));
+                $sformatf("%0d to %0d mV in %0d decisions, lag %0d", from_mv, to_mv, count, lag));
       end
+    end
+    lag = 1'b1;
 
     // power-down, every held mode, clock running, stopped low or high
     for (int held = 0; held < 8; held++)

@@ -69,7 +69,7 @@ Each drawn block has a configuration of its own (kind analog), with DRC, LVS and
 | mode_ladder | spread of the seven steps | 5 % or less | 0.0004 % | 0.0007 % | 0.0084 % | 616 um2 |
 | mode_ladder | mean step | 12 to 32 mV | 22.9 mV | 27.1 mV | 17.8 mV | |
 
-The loop misses two of its three events at ss_cold. After a large mode move the gate bias settles through the tap switch, the ladder, the replica diode and Rb: `make settle` (benches/settle.sp on the extracted blocks) gives 294 ns to within 10% for a move from mode 0 to 4 at 150 mV and 481 ns from 0 to 7 at 275 mV at ss_cold (164 and 312 ns at tt). The controller samples 125 ns after a move, so in the search after the wake a valid rises on a falling output and drops at the next decision, and the bounds it leaves need more decisions after the 250 mV step than the bench gives before its power-down. The rows function and settle are listed in signoff/pending with three attempts (doc/failures/loop-ss-cold-search.md).
+At ss_cold the output is still settling 125 ns after a mode move, because the gate bias follows the move through Rb, the tap switch and the ladder. The controller therefore acts on a reading after a move only when settling cannot change it, and otherwise reads again 375 ns after the move (doc/failures/loop-ss-cold-search.md).
 
 The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 24.5 fF and 1086 ohm at worst (doc/failures). The chord slope at ff_hot is 7.13 V/V against the plan's 7.5 V/V.
 
@@ -95,7 +95,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 | lo, hi | out | output below vref_lo, above vref_hi |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) drives therm and pd and reads lo and hi. It samples the comparators on the falling edge of the 4 MHz decision clock and moves the mode on the rising edge, by successive approximation with stored bounds. It holds the mode across power-down, blanks the comparators for five cycles after a synchronised release, and gates its own clock while pd is high.
+The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) drives therm and pd and reads lo and hi. It samples the comparators on the falling edge of the 4 MHz decision clock and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change (lo after a move to a higher mode, hi after a move to a lower one), and otherwise holds for one cycle and reads again 375 ns after the move, so a search from a held mode takes at most seven decisions. It holds the mode across power-down, blanks the comparators for five cycles after a synchronised release, and gates its own clock while pd is high.
 
 | Controller port | Direction | Function |
 |---|---|---|

@@ -46,10 +46,17 @@ With the core drawn before in units of twelve fingers the same run gave 309 ns a
 
    The best variant halves the settling but still misses the sample 118 ns after the move. With mode 4 settling 7 mV under the threshold, the output must be within about 4% of its final value at that sample, so a wrong valid stays possible for this amplitude at ss_cold. None of these variants was built.
 
-## Also found
+## Attempt 4: four times the ladder current
 
-The bench gives the step four decisions before its power-down, while the settle row allows eight. With the bounds left at 0 to 3 by the dropped valid, the search needs five. The bench keeps the plan's timeline of about 5 us.
+On the same scratch copies, with the extracted core, the ladder ran at 4.8 uA with segments of 3 um, the sink amplifier's tail four times wider and Rb at 4 um. The move to mode 4 settled within 10% in 141 ns at ss_cold (t10 in the deck above), and the move to mode 7 in 198 ns. Built into the schematics and the ladder's layout, it failed the v0 bench: over 8 samples at tt the sigma of V0 rose from 11% to 24% of its mean (`signoff sim signoff/misdet.toml v0 --corner tt`), and the mean less three sigma fell from 0.228 V to 0.091 V against 0.22 V, because the difference between the ladder's feed and its sink lands in the replica, and four times the current makes that difference four times larger. The ladder stays at 1.2 uA.
 
-## Next
+## Fix
 
-The gate bias needs a lower impedance than the ladder and the replica diode give: a buffered tap, or a ladder run at several times the current with a replica diode of lower 1/gm, with wider tap switches and a shorter Rb. The other way is a settling cycle in the controller after a move of more than two modes, which changes the plan's sampling. Until one of them is built and the loop meets function and settle at ss_cold, both rows stay in signoff/pending.
+Two changes, the second the one that mends the loop.
+
+- Rb is 0.5 um by 4 um of rhigh (13 kohm at tt, 18 kohm at ss_cold) instead of 17 um (55 and 77 kohm). At 2.4 GHz the gate node's admittance is still forty times that of Rb, so the slope does not lose by it, and the gate follows a move sooner.
+- The controller acts on a reading taken after a move only when the settling cannot change it. The output approaches its new level from the side that it came from, so after a move to a higher mode (the output falls) only lo is certain, and after a move to a lower mode (the output rises) only hi. Any other reading holds the mode and the bounds for one cycle, and the comparators are read again 375 ns after the move. A search from a held mode then takes at most seven decisions, against eight in the settle row.
+
+The controller testbench gained a stand-in whose first sample after a move reads the neighbouring mode on the side of the old one. The controller as it was fails it (4461 failures), the new one passes with the limits of seven decisions from a held mode and eleven when the amplitude moves during a search.
+
+The loop bench now gives the search after the wake and the search after the 250 mV step the eight decisions of the settle row each, so it runs 7.25 us. With the new controller and Rb, a version that gave each search seven decisions (6.75 us, `signoff sim signoff/misdet.toml loop --corner ss_cold,tt,ff_hot --samples 0`) missed no event at any corner. At ss_cold the wake search reads 0.433 V at mode 4, waits, and reads 0.201 V, so valid rises. Mode 4 settles at 0.200 V, on the low threshold, and the next reading is lo, so valid drops and the search continues from modes 1 and 2. It is valid at mode 2 after seven decisions. The step takes five decisions to mode 6, and the first decision after the release is valid. At tt and ff_hot the wake search takes three decisions and the step four and three.
