@@ -18,17 +18,17 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, mode 0, 25 mV. With V0 near 0.2 V at tt, a PTAT V0 falls to 0.17 V at -20 C and 25 mV reads under the window. Replica mismatch fails the mismatch row at tt.
      - high
      - V0 = 0.30 V at tt, PTAT, reference resistor and Rl built from one 1 um rppd unit, replica four times M1, M1 24 um wide.
-     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.231 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
+     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.228 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
    * - DR2
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
      - Mean current at the window top 2 uA or less. M1 and the replica units are 24 um wide, so the peak stays far from strong inversion, and Cc is 150 fF; M1 and each replica unit are drawn as four fingers of 6 um.
-     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.089 at tt, 0.169 at ss_cold and 0.060 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 9.19 V/V at tt, 11.24 V/V at ss_cold, 7.13 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot. zin: Cin 24.5 fF or less, impedance 1086 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
+     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.105 at tt, 0.171 at ss_cold and 0.068 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 8.67 V/V at tt, 10.61 V/V at ss_cold, 6.96 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot, from a ramp that reads about 1% low at ff_hot. zin: Cin 25.3 fF or less, impedance 1100 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
      - Successive approximation with low and high bound registers, reset when they cross and after every decided cycle.
-     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 32666 checks. loop: 3 decisions after the 250 mV step at tt and 2 at ff_hot, with no miss. At ss_cold the search after the wake misses and is listed in signoff/pending (doc/failures).
+     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 85840 checks, with outputs that settle at once and with outputs that lag by a mode at the first sample after a move. loop: 4, 5 and 3 decisions after the 250 mV step at tt, ss_cold and ff_hot, with no miss.
    * - DR4
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
@@ -43,17 +43,17 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, wake in mode 3. Reference, gate bias and output settle one after another in 1.06 to 1.16 us.
      - high
      - Wake budget set at ss_cold. The output pole is 11.9 ns at ss_cold with no filter capacitor, the gate time constant Rb (Cc + Cg) is near 8 ns, and the bench runs modes 3 and 7.
-     - wake: 395 ns at tt, 627 ns at ss_cold, 241 ns at ff_hot, worst of modes 3 and 7.
+     - wake: 348 ns at tt, 554 ns at ss_cold, 215 ns at ff_hot, worst of modes 3 and 7.
    * - DR7
      - ss_cold, a held mode low in its window. Blanking of four cycles ends before the output has settled and the held mode is lost.
      - medium
      - Synchronised pd release and five cycles of blanking, counted from the release with the synchroniser inside them.
-     - Controller testbench: mode held across pd with the clock running or stopped, the first decision on the sixth edge after the release, and a step to the lowest window during pd. loop: the mode found at 250 mV is held through a power-down with 250 mV still on rf, and the first decision after the release is valid (project row release_hold) at tt, ss_cold and ff_hot. At ss_cold a sample taken while the output still falls after a mode change gives a wrong valid in the search after the wake (signoff/pending).
+     - Controller testbench: mode held across pd with the clock running or stopped, the first decision on the sixth edge after the release, and a step to the lowest window during pd. loop: the mode found at 250 mV is held through a power-down with 250 mV still on rf, and the first decision after the release is valid (project row release_hold) at tt, ss_cold and ff_hot.
    * - DR8
      - ss_cold, a step from 25 to 250 mV with Rl Cf = 48 ns leaves 7% of the step at the sample, so valid rises on the wrong mode.
      - medium
      - Output pole 20 ns or less at ss_cold (det_mirror row mirror_tau).
-     - det_mirror: output pole 10.9 ns at tt, 11.9 ns at ss_cold, 9.8 ns at ff_hot on the extracted mirror. loop counts decisions to the first valid that holds until the next event. A mirror pair of four times the gate area slowed the d node; the pair is back at 4u x 0.6u. The case itself is seen at ss_cold, and the output pole is not its cause: after a large mode move the gate bias settles through the tap switch, the ladder, the replica diode and Rb. settle (``make settle``, not in CI): the output comes within 10% of its final value 294 ns after a move from mode 0 to 4 at 150 mV and 481 ns after a move from 0 to 7 at 275 mV at ss_cold (164 and 312 ns at tt). In the loop's search after the wake into 150 mV at ss_cold, valid rises on a sample taken while the output still falls and then drops, and the search misses. The case does not hold for the circuit as built: function and settle at ss_cold are listed in signoff/pending with three attempts (doc/failures).
+     - det_mirror: output pole 10.9 ns at tt, 11.9 ns at ss_cold, 9.8 ns at ff_hot on the extracted mirror. loop counts decisions to the first valid that holds until the next event. A mirror pair of four times the gate area slowed the d node; the pair is back at 4u x 0.6u. The case itself is seen at ss_cold, and the output pole is not its cause: after a large mode move the gate bias settles through the tap switch, the ladder, the replica diode and Rb. settle (``make settle``, not in CI): the output comes within 10% of its final value 244 ns after a move from mode 0 to 4 at 150 mV and 424 ns after a move from 0 to 7 at 275 mV at ss_cold (137 and 270 ns at tt), with Rb at 13 kohm (294 and 481 ns at ss_cold with 55 kohm). In the loop's search after the wake into 150 mV at ss_cold, valid rises on a sample taken while the output still falls and then drops, and the search misses. The case did not hold for the plan's controller. It is mended by S4: the controller reads again 375 ns after a move unless settling cannot change the reading, and loop meets function and settle at every corner.
    * - DR9
      - ff_hot, power-down. The controller's flops leak tens of nA, so 100 nA is met only by leaving the logic out.
      - medium
@@ -113,7 +113,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 5.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release). The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. CI on commit 2556864: 77.3 CPU minutes and 13 minutes on 8 cores; on 7f9a262, with the same benches but the mirror of two fingers, 69.0 CPU minutes. The benches that existed before this change took 72 and 65 CPU minutes of those (summed from their run folders: loop 26 and 23, slope 20 and 19, wake 11, transfer 7.5 and 6.5, supply 5.2 and 4.5), against the 60 aimed at. On two cores (the same CI under taskset, commit 1e953fa) the whole CI took 71.5 CPU minutes and 36 minutes. Not met: the loop alone needs 8 to 10 CPU minutes a corner.
+     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 7.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release), which gives each search the eight decisions of the settle row. The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. The slope ramp runs at 0.75 mV/ns and the wake runs end at 1 us (each change measured once, in its bench's comments). CI on commit b824167: 76.1 CPU minutes and 16 minutes on 8 cores. The benches that existed before this change took 75.8 CPU minutes of those (summed from their run folders: loop 33.4, slope 15.7, wake 9.8, transfer 7.4, supply 5.1, comp 3.1, v0 0.8), against the 60 aimed at. On two cores (the same CI under taskset, same commit) the whole CI took 60.9 CPU minutes and 31 minutes, and the same benches 58.8 CPU minutes (loop 25.7, slope 12.7, wake 7.7, transfer 5.4, supply 3.6, comp 2.7, v0 0.6), because eight simultaneous runs on this machine each take about a quarter longer. The aim is met on two cores, by 1.2 CPU minutes, and not on eight. The loop grew from 23 to 26 CPU minutes to 33 on eight cores when each search got the eight decisions of the settle row and the controller its second reading after a move (S4). It runs at the 100 ps step and 3.5 Newton iterations a step that its carrier needs, with 227 transistors of which logic_if holds 93.
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium

@@ -23,47 +23,47 @@ M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resist
 
 ## Results
 
-Figures from `signoff run signoff/misdet.toml` in CI on commit 2556864 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI on commit b824167 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Chord slope, mode 3, 4 GHz | 6 V/V or more | 9.19 V/V | 11.24 V/V | 7.13 V/V | slope |
-| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.96 V/V least | | | slope |
-| Input impedance, 2 to 6 GHz | 800 ohm or more | 1094 ohm | 1086 ohm | 1107 ohm | zin |
-| Input capacitance | 30 fF or less | 24.3 fF | 24.5 fF | 24.1 fF | zin |
-| Wake-up, modes 3 and 7 | 1000 ns or less | 395 ns | 627 ns | 241 ns | wake |
-| Decisions after a 250 mV step | 8 or fewer | 3 | no count (listed) | 2 | loop |
-| Steps that end without a valid mode | 0 | 0 | 2 (listed) | 0 | loop |
-| Least overlap of adjacent modes | 10 mV or more | 53.0 mV | | | transfer |
+| Chord slope, mode 3, 4 GHz | 6 V/V or more | 8.67 V/V | 10.61 V/V | 6.96 V/V | slope |
+| Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.60 V/V least | | | slope |
+| Input impedance, 2 to 6 GHz | 800 ohm or more | 1105 ohm | 1100 ohm | 1109 ohm | zin |
+| Input capacitance | 30 fF or less | 24.7 fF | 24.6 fF | 25.3 fF | zin |
+| Wake-up, modes 3 and 7 | 1000 ns or less | 348 ns | 554 ns | 215 ns | wake |
+| Decisions after a 250 mV step | 8 or fewer | 4 | 5 | 3 | loop |
+| Steps that end without a valid mode | 0 | 0 | 0 | 0 | loop |
+| Least overlap of adjacent modes | 10 mV or more | 51.3 mV | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0.1 mV | | | transfer |
-| Highest amplitude covered | 250 mV or more | 301.9 mV | | | transfer |
-| Active power | 100 uW or less | 38.6 uW | | | supply |
-| Power-down current, 400 mV on rf | 100 nA or less | | | 14.7 nA | supply |
+| Highest amplitude covered | 250 mV or more | 301.1 mV | | | transfer |
+| Active power | 100 uW or less | 38.5 uW | | | supply |
+| Power-down current, 400 mV on rf | 100 nA or less | | | 14.8 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
-| Phase margin of the ladder sink's loop | 45 deg or more | 83.1 deg | 79.1 deg | 83.9 deg | stab |
+| Phase margin of the ladder sink's loop | 45 deg or more | 84.3 deg | 79.2 deg | 84.1 deg | stab |
 
-Stretch: the chord slope reaches 9.19 V/V at tt against 12 V/V.
+Stretch: the chord slope reaches 8.67 V/V at tt against 12 V/V.
 
 The project's own rows hold the plan's budgets where a block's behaviour decides a specification row.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Mode 0 output, no carrier | 0.22 V or more | 0.346 V | 0.260 V | 0.474 V | v0 |
-| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.231 V | | | v0 |
+| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.228 V | | | v0 |
 | Ladder foot in mode 0 | 0.1 V or more | 0.325 V | 0.401 V | 0.262 V | v0 |
 | Mean ladder step, 8 samples | 18 to 30 mV | 19.1 to 25.2 mV | | | v0 |
 | comp_lo trip point, 8 samples | 185 to 215 mV | 196.0 to 206.4 mV | | | comp |
 | comp_hi trip point, 8 samples | 810 to 890 mV | 841.4 to 855.6 mV | | | comp |
 | Comparator decision, 20 mV overdrive, worse of the two | 60 ns or less | 35.1 ns | 32.7 ns | 39.4 ns | comp |
-| Peak inversion coefficient of M1 | 0.3 or less | 0.089 | 0.169 | 0.060 | slope |
+| Peak inversion coefficient of M1 | 0.3 or less | 0.105 | 0.171 | 0.068 | slope |
 | First decision after a held power-down is valid | 1 | 1 | 1 | 1 | loop |
 
 Each drawn block has a configuration of its own (kind analog), with DRC, LVS and one row on the extracted block alone.
 
 | Block | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
-| det_core | input impedance, 2 to 6 GHz | 800 ohm or more | 1093 ohm | 1086 ohm | 1104 ohm | 1856 um2 |
-| det_core | input capacitance | 30 fF or less | 24.3 fF | 24.4 fF | 24.1 fF | |
+| det_core | input impedance, 2 to 6 GHz | 800 ohm or more | 1100 ohm | 1097 ohm | 1107 ohm | 1852 um2 |
+| det_core | input capacitance | 30 fF or less | 24.2 fF | 24.2 fF | 24.0 fF | |
 | det_mirror | mirror ratio at 0.6 and 1.6 uA | 3.6 to 4.4 | 4.19 | 3.78 | 4.23 | 3664 um2 |
 | det_mirror | output time constant | 20 ns or less | 10.9 ns | 11.9 ns | 9.8 ns | |
 | mode_ladder | spread of the seven steps | 5 % or less | 0.0004 % | 0.0007 % | 0.0084 % | 616 um2 |
@@ -71,7 +71,7 @@ Each drawn block has a configuration of its own (kind analog), with DRC, LVS and
 
 At ss_cold the output is still settling 125 ns after a mode move, because the gate bias follows the move through Rb, the tap switch and the ladder. The controller therefore acts on a reading after a move only when settling cannot change it, and otherwise reads again 375 ns after the move (doc/failures/loop-ss-cold-search.md).
 
-The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 24.5 fF and 1086 ohm at worst (doc/failures). The chord slope at ff_hot is 7.13 V/V against the plan's 7.5 V/V.
+The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 25.3 fF and 1097 ohm at worst (doc/failures). The chord slope at ff_hot is 6.96 V/V against the plan's 7.5 V/V, and the slope bench reads it about 1% low (benches/slope.sp).
 
 ![Transfer curves](doc/transfer_tt.png)
 
@@ -87,7 +87,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf | in | probed node, AC-coupled (24.5 fF at most, extracted) |
+| rf | in | probed node, AC-coupled (25.3 fF at most, extracted) |
 | out | out | detector output, 0.2 to 0.85 V inside the window |
 | vref_lo, vref_hi | in | 0.2 V and 0.85 V window thresholds, divider taps of up to 50 kohm |
 | pd | in | power-down, high to sleep |
@@ -118,7 +118,7 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 
 `make check` runs the tests of the bench measurements and of gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit 2556864 took 77.3 CPU minutes and 13 minutes on 8 cores; the same benches on the commit before it took 69.0 CPU minutes, and the machine's speed, not the circuit, made most of that difference. On two cores (the same CI under `taskset -c 0,1`, commit 1e953fa) it took 71.5 CPU minutes and 36 minutes, within the 120 minutes CI gets there. The longest benches (CPU minutes from the run folders of the first figure) are the loop (8 to 10 a corner), the slope (eleven runs of under 2 minutes with the mismatch samples), the wake (3.6 a corner), the transfer (7.5) and the supply (2.6 a corner). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit b824167 took 76.1 CPU minutes and 16 minutes on 8 cores. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 

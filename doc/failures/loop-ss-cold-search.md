@@ -54,7 +54,7 @@ On the same scratch copies, with the extracted core, the ladder ran at 4.8 uA wi
 
 Two changes, the second the one that mends the loop.
 
-- Rb is 0.5 um by 4 um of rhigh (13 kohm at tt, 18 kohm at ss_cold) instead of 17 um (55 and 77 kohm). At 2.4 GHz the gate node's admittance is still forty times that of Rb, so the slope does not lose by it, and the gate follows a move sooner.
+- Rb is 0.5 um by 4 um of rhigh (13 kohm at tt, 18 kohm at ss_cold) instead of 17 um (55 and 77 kohm). At 2.4 GHz the gate node's admittance is still forty times that of Rb, so the slope does not lose by it, and the gate follows a move sooner. `make settle` now gives 244 ns to within 10% for the move to mode 4 and 424 ns for the move to mode 7 at ss_cold (137 and 270 ns at tt). 368 ns after the move, where the controller reads again, the output is 0.9% above its final value for the move to mode 4 at ss_cold, and 20% above it for the move of seven modes, which a search never makes (its largest move is four modes). Moves that raise the output come from below: a scratch copy of benches/settle.sp at ss_cold, moved from mode 7 to 3 at 118 and 130 mV and from 4 to 2 at 100 mV, read 25%, 23% and 12% low 118 ns after the move and within 0.1% at 368 ns.
 - The controller acts on a reading taken after a move only when the settling cannot change it. The output approaches its new level from the side that it came from, so after a move to a higher mode (the output falls) only lo is certain, and after a move to a lower mode (the output rises) only hi. Any other reading holds the mode and the bounds for one cycle, and the comparators are read again 375 ns after the move. A search from a held mode then takes at most seven decisions, against eight in the settle row.
 
 The controller testbench gained a stand-in whose first sample after a move reads the neighbouring mode on the side of the old one. The controller as it was fails it (4461 failures), the new one passes with the limits of seven decisions from a held mode and eleven when the amplitude moves during a search.
