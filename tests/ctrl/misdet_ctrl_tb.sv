@@ -384,6 +384,8 @@ module misdet_ctrl_tb;
                 $sformatf("%0d to %0d mV in %0d decisions, lag %0d", from_mv, to_mv, count, lag));
       end
     end
+
+    // the rest runs with lagging outputs
     lag = 1'b1;
 
     // power-down, every held mode, clock running, stopped low or high
