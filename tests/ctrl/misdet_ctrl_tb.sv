@@ -334,55 +334,55 @@ module misdet_ctrl_tb;
     // every start mode against every contiguous set, ends included, with
     // outputs that settle at once and with outputs that lag by a mode
     for (int pass = 0; pass < 2; pass++) begin
-    lag = pass;
-    for (int start = 0; start < 8; start++)
-      for (int first = BELOW; first <= ABOVE; first++)
-        for (int last = first; last <= ABOVE; last++) begin
-          if ((first == BELOW || first == ABOVE || last == BELOW || last == ABOVE) && first != last)
-            continue;
-          start_at(start);
-          load_set(first, last);
-          settle(FRESH_LIMIT, count);
-          check_result(first, last, count, FRESH_LIMIT,
-                       $sformatf("from mode %0d, lag %0d", start, lag));
-          check_hold(3, "set");
-        end
-
-    // a move during a search
-    for (int start = 0; start < 8; start++)
-      for (int target = BELOW; target <= ABOVE; target++)
-        for (int steps = 1; steps <= 3; steps++)
-          for (int moved = BELOW; moved <= ABOVE; moved++) begin
+      lag = pass;
+      for (int start = 0; start < 8; start++)
+        for (int first = BELOW; first <= ABOVE; first++)
+          for (int last = first; last <= ABOVE; last++) begin
+            if ((first == BELOW || first == ABOVE || last == BELOW || last == ABOVE) && first != last)
+              continue;
             start_at(start);
-            load_set(target, target);
-            skip = 1'b0;
-            for (int k = 0; k < steps; k++) begin
-              decision();
-              skip |= valid || over || under;
-            end
-            if (skip) continue;
-            load_set(moved, moved);
-            settle(MOVED_LIMIT, count);
-            check_result(moved, moved, count, MOVED_LIMIT,
-                         $sformatf("from mode %0d toward %0d, moved after %0d, lag %0d",
-                                   start, target, steps, lag));
+            load_set(first, last);
+            settle(FRESH_LIMIT, count);
+            check_result(first, last, count, FRESH_LIMIT,
+                         $sformatf("from mode %0d, lag %0d", start, lag));
+            check_hold(3, "set");
           end
 
-    // nominal windows, every pair of amplitudes from 10 to 300 mV
-    for (int from_mv = 10; from_mv <= 300; from_mv += 10)
-      for (int to_mv = 10; to_mv <= 300; to_mv += 10) begin
-        load_nominal(from_mv);
-        settle(MOVED_LIMIT, count);
-        load_nominal(to_mv);
-        settle(FRESH_LIMIT, count);
-        if (to_mv < window_low[0])
-          check_result(BELOW, BELOW, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
-        else if (to_mv > window_high[7])
-          check_result(ABOVE, ABOVE, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
-        else
-          check(count >= 1 && count <= FRESH_LIMIT && valid && holds(mode),
-                $sformatf("%0d to %0d mV in %0d decisions, lag %0d", from_mv, to_mv, count, lag));
-      end
+      // a move during a search
+      for (int start = 0; start < 8; start++)
+        for (int target = BELOW; target <= ABOVE; target++)
+          for (int steps = 1; steps <= 3; steps++)
+            for (int moved = BELOW; moved <= ABOVE; moved++) begin
+              start_at(start);
+              load_set(target, target);
+              skip = 1'b0;
+              for (int k = 0; k < steps; k++) begin
+                decision();
+                skip |= valid || over || under;
+              end
+              if (skip) continue;
+              load_set(moved, moved);
+              settle(MOVED_LIMIT, count);
+              check_result(moved, moved, count, MOVED_LIMIT,
+                           $sformatf("from mode %0d toward %0d, moved after %0d, lag %0d",
+                                     start, target, steps, lag));
+            end
+
+      // nominal windows, every pair of amplitudes from 10 to 300 mV
+      for (int from_mv = 10; from_mv <= 300; from_mv += 10)
+        for (int to_mv = 10; to_mv <= 300; to_mv += 10) begin
+          load_nominal(from_mv);
+          settle(MOVED_LIMIT, count);
+          load_nominal(to_mv);
+          settle(FRESH_LIMIT, count);
+          if (to_mv < window_low[0])
+            check_result(BELOW, BELOW, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
+          else if (to_mv > window_high[7])
+            check_result(ABOVE, ABOVE, count, FRESH_LIMIT, $sformatf("%0d to %0d mV", from_mv, to_mv));
+          else
+            check(count >= 1 && count <= FRESH_LIMIT && valid && holds(mode),
+                  $sformatf("%0d to %0d mV in %0d decisions, lag %0d", from_mv, to_mv, count, lag));
+        end
     end
 
     // the rest runs with lagging outputs
