@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import subprocess
 import sys
@@ -105,14 +104,7 @@ def simulate(folder, params_path, typical_path=TYPICAL, arguments=()):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        sample = os.environ.get("SIGNOFF_SEED", "")
-    except KeyError as error:
-        print(f"bist: {error} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, corner, sample = model.signoff_environment()
         params_path, _, _ = model.block_parameters(folder, header, netlist, corner, sample)
         found = simulate(folder, params_path)
     except (BistError, model.ModelError, MeasureError, subprocess.TimeoutExpired, OSError) as error:

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, read_columns
+from measure import MeasureError, mean_between, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 MODES = 8
@@ -234,14 +234,6 @@ def bias_settling(time, vgs, move, end):
     return -1.0 / slope
 
 
-def mean_between(time, signal, begin, end):
-    rows = [i for i, t in enumerate(time) if begin <= t <= end]
-    if len(rows) < 2:
-        raise ModelError(f"no samples between {begin:g} and {end:g} s")
-    area = sum(0.5 * (time[i] - time[i - 1]) * (signal[i] + signal[i - 1]) for i in rows[1:])
-    return area / (time[rows[-1]] - time[rows[0]])
-
-
 def wake_time(time, out, release, end, band=0.01):
     """Time from release until out stays within band of its value at end."""
     final = mean_between(time, out, end - 100e-9, end)
@@ -404,6 +396,15 @@ def block_parameters(folder, header, netlist, corner, sample):
     return params_path, params, extras
 
 
+def signoff_environment():
+    """The run folder, header, netlist, corner and sample that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
+    except KeyError as error:
+        raise ModelError(f"{error} is not set")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     only_parameters = argv == ["--parameters"]
@@ -411,14 +412,7 @@ def main(argv=None):
         print(f"model: unknown arguments {argv}", file=sys.stderr)
         return 1
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        sample = os.environ.get("SIGNOFF_SEED", "")
-    except KeyError as error:
-        print(f"model: {error} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, corner, sample = signoff_environment()
         params_path, params, extras = block_parameters(folder, header, netlist, corner, sample)
         if only_parameters:
             return 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3, and the loop bench found S4 during the build. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3, and the loop bench found S4 during the build. A review of the drawn macro, of the parts not yet built, added DR18 to DR24. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
 
 Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_mirror and mode_ladder extracted from their layout and the other blocks simulated from their schematics, unless a row says otherwise. The bench is named in the last column.
 
@@ -18,7 +18,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, mode 0, 25 mV. With V0 near 0.2 V at tt, a PTAT V0 falls to 0.17 V at -20 C and 25 mV reads under the window. Replica mismatch fails the mismatch row at tt.
      - high
      - V0 = 0.30 V at tt, PTAT, reference resistor and Rl built from one 1 um rppd unit, replica four times M1, M1 24 um wide.
-     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.228 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. The model's mismatch rows wait for the model.
+     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.228 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. model: lowest amplitude covered 0 mV at every corner and in each of 8 samples at tt (span_low, span_low_mismatch), because mode 0 reads inside its window with no carrier.
    * - DR2
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
@@ -28,7 +28,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
      - Successive approximation with low and high bound registers, reset when they cross and after every decided cycle.
-     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes, 0 failures in 85840 checks, with outputs that settle at once and with outputs that lag by a mode at the first sample after a move. loop: 4, 5 and 3 decisions after the 250 mV step at tt, ss_cold and ff_hot, with no miss.
+     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes on a stand-in table, and every start mode against amplitudes over the whole range and at every window edge on the model at tt and ss_cold, 0 failures in 101364 checks (12 listed misses at ss_cold, see DR19), with outputs that settle at once and with outputs that lag by a mode at the first sample after a move. loop: 4, 5 and 3 decisions after the 250 mV step at tt, ss_cold and ff_hot, with no miss.
    * - DR4
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
@@ -119,3 +119,38 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - medium
      - One off signal, pd OR NOT rst_n, released only after vdd_ctrl is up.
      - Not built yet: comes with the controller's power domain. The controller testbench drives short pd pulses and a reset during pd on the present controller.
+   * - DR18
+     - Every corner, every mode move. Taps decoded from a keeper that is open only while the clock is low reach the ladder at the falling edge, the edge that samples the comparators, so every first reading after a move comes from the old mode.
+     - high
+     - The tap decode takes the controller's live mode while ready is high and off is low, and the kept mode otherwise.
+     - Not built yet: the keeper comes with the controller's power domain. The case does not hold for the circuit as built, whose tap decode in logic_if takes therm straight from the controller, so a move reaches the ladder at the rising edge that makes it. loop meets release_hold, function and settle at every corner with that decode.
+   * - DR19
+     - ss_cold, a move from mode 0 to 7 at 275 mV. The transistors still read hi 118 ns after the move, because the gate bias settles through the tap switch, the ladder and Rb; a model with only the output pole reads valid there.
+     - high
+     - The model steps the gate bias through its own settling, fitted at each corner from a run with no carrier, ahead of the output pole. The controller's testbench keeps its lagging stand-in.
+     - model fits the gate bias's time constant from a move from mode 0 to 7 with no carrier: 46.6 ns at tt, 62.1 ns at ss_cold, 32.1 ns at ff_hot. ctrl runs the controller around the model at tt and ss_cold and around the lagging stand-in, and checks that the model's first reading 125 ns after a move from mode 0 to 7 at 275 mV at ss_cold is hi (met). On the model at ss_cold six cases within 0.5 mV of a window edge raise valid once on a mode that settles just outside its window; they stay in as listed misses (doc/failures).
+   * - DR20
+     - ff_hot, mode 7. span_high is judged on the model alone, and the model's agreement was checked only in mode 3.
+     - medium
+     - The model bench also compares the model with transistors at the top of mode 7's window at every corner.
+     - model, project row model_agreement_top (30 mV or less): 12.9 mV at tt, 22.6 mV at ss_cold, 9.4 mV at ff_hot. An earlier fit of the law missed by up to 103 mV there (doc/failures/model-rectification-law.md).
+   * - DR21
+     - Every corner, a pd edge in the high phase after a move. The keeper's enable can close after the mode has started to change in silicon, though not under d_cosim's 1 ns bridges.
+     - high
+     - clk_ctrl rises only after the keeper's enable has fallen; the keeper bench runs the bridges at 0.1 ns.
+     - Not built yet: comes with the keeper and the controller's power domain.
+   * - DR22
+     - CI time. The routed controller in the supply bench's carrier transient, and the model's carrier runs in every mismatch sample, take CI past 120 CPU minutes.
+     - medium
+     - The switched domain runs in a transient of its own with no carrier; the model's carrier runs are made at the corners only.
+     - model makes its two carrier runs at the corners and none in the mismatch samples, whose parameters come from DC, AC and transients with no carrier. The supply bench's split is not built yet.
+   * - DR23
+     - ff_hot, power-down. With no carrier the analog blocks draw 23.7 nA, with 400 mV on rf 14.8 nA, because the carrier pumps charge back into vdd.
+     - medium
+     - pd_na counts the greater of the two cases.
+     - Not built yet: comes with the supply bench's rework for the controller's cells. supply still measures with 400 mV on rf alone.
+   * - DR24
+     - A fresh machine whose first python3 is the distribution's. pip refuses to install pytest there, and the layout tests need the klayout module of $PYTHON_EXE.
+     - low
+     - CI makes its own test Python, a virtual environment under build/ on $PYTHON_EXE with its site packages, and the Makefile runs tests and scripts with it.
+     - The Makefile builds build/venv on $PYTHON_EXE and installs pytest into it; make check, gds_fix.py and the plot scripts run with it. .ci/run checks that $PYTHON_EXE has the klayout module. The bench scripts that signoff starts use only the standard library, so they run on the system's python3. CI on commit b0e8e54 was green in a clean clone with an empty HOME and PATH holding only /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin (49.4 CPU minutes).

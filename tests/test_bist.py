@@ -253,3 +253,9 @@ def test_reading_at_the_carrierless_output_fails(tmp_path):
 def test_search_without_valid_mode_fails(tmp_path):
     with pytest.raises(bist.BistError, match="no valid mode"):
         run(tmp_path, PARAMS, levels=(30.0, 45.0, 200.0))
+
+
+def test_command_without_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bist.main() == 1

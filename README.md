@@ -2,7 +2,7 @@
 
 misdet is an RF amplitude-detector hard macro on IHP SG13G2 for built-in self-test of a 2.4/5.8 GHz transceiver. It turns the carrier amplitude at a probed node into a DC voltage between 0.2 and 0.85 V. An sg13_lv nMOS in weak inversion, AC-coupled to the node, rectifies the carrier, and its mean current is mirrored into a grounded rppd load. Eight bias steps of the detector's gate move its output window over eight overlapping amplitude ranges from 25 to 250 mV. Two comparators tell a small controller whether the output lies inside the window, and the controller steps the mode until it does. The technique follows "Millimeter-Wave BiST and BiSC using a High-Definition Sub-Ranged Detector" (section II.B).
 
-The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_ladder) are drawn, each by a short Magic script over the kit's device generators, and every bench simulates their extracted netlists. The reference, the comparators and the logic buffers are still schematics, simulated with junction areas from the kit's models and estimated wire loads between blocks.
+The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_ladder) are drawn, each by a short Magic script over the kit's device generators, and every bench simulates their extracted netlists. The reference, the comparators and the logic buffers are still schematics, simulated with junction areas from the kit's models and estimated wire loads between blocks. A timed real-number model of the macro (model/misdet_model.sv) takes its parameters from block runs of the same circuits at each corner and mismatch sample, and carries the eight windows that the specification judges at every corner.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resist
 
 ## Results
 
-Figures from `signoff run signoff/misdet.toml` in CI on commit b824167 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model and the controller's flow are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI on commit b0e8e54 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model's rows come from the model bench, which takes its parameters from those same circuits in the same run. The controller's flow and power domain are not built yet, and their rows are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -41,8 +41,18 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit b824167 (its spec
 | Power-down current, 400 mV on rf | 100 nA or less | | | 14.8 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
 | Phase margin of the ladder sink's loop | 45 deg or more | 84.3 deg | 79.2 deg | 84.1 deg | stab |
+| Model against transistors, mode 3 mid-window | 30 mV or less | 3.6 mV | 1.0 mV | 1.3 mV | model |
+| Least overlap of adjacent modes (model) | 10 mV or more | 43.6 mV | 27.1 mV | 64.4 mV | model |
+| Lowest amplitude covered (model) | 25 mV or less | 0 mV | 0 mV | 0 mV | model |
+| Highest amplitude covered (model) | 250 mV or more | 300.0 mV | 289.7 mV | 286.0 mV | model |
+| Overlap, 8 mismatch samples at tt (model) | 10 mV or more | 38.9 mV least | | | model |
+| Lowest amplitude, 8 samples at tt (model) | 25 mV or less | 0 mV in every sample | | | model |
+| Highest amplitude, 8 samples at tt (model) | 250 mV or more | 271.7 mV least | | | model |
+| Controller testbench failures, checks, unknown outputs after reset | 0, 20 or more, 0 | 0, 101364, 0 | | | ctrl |
 
-Stretch: the chord slope reaches 8.67 V/V at tt against 12 V/V.
+The controller's testbench runs once, on the model's tt and ss_cold parameters. Beside its failures it prints 12 listed misses at ss_cold, cases within 0.5 mV of a window edge (doc/failures/controller-near-edge-reading.md).
+
+Stretch rows: the chord slope reaches 8.67 V/V at tt against 12 V/V, unmet. Two model detectors predict a 12 dB test amplifier's gain within 0.11 dB at tt, 0.17 dB at ss_cold and 0.11 dB at ff_hot against 0.5 dB (bist), met.
 
 The project's own rows hold the plan's budgets where a block's behaviour decides a specification row.
 
@@ -57,6 +67,7 @@ The project's own rows hold the plan's budgets where a block's behaviour decides
 | Comparator decision, 20 mV overdrive, worse of the two | 60 ns or less | 35.1 ns | 32.7 ns | 39.4 ns | comp |
 | Peak inversion coefficient of M1 | 0.3 or less | 0.105 | 0.171 | 0.068 | slope |
 | First decision after a held power-down is valid | 1 | 1 | 1 | 1 | loop |
+| Model against transistors, top of mode 7's window | 30 mV or less | 12.9 mV | 22.6 mV | 9.4 mV | model |
 
 Each drawn block has a configuration of its own (kind analog), with DRC, LVS and one row on the extracted block alone.
 
@@ -105,9 +116,37 @@ The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) drives therm and pd and reads 
 | mode[2:0], therm[6:0] | out | mode, and its thermometer code |
 | valid, over, under | out | output inside the window, above it in mode 7, below it in mode 0 |
 
+## Model
+
+The model is the macro as a tester or a system simulation sees it: a carrier amplitude at rf (a real, in V), the mode, pd, and the output with the two comparators. Its static law is
+
+    out = C(B(drop) * I0(k * (1 + dibl * drain_share) * Va / n_vt_rf) ^ (n_vt_rf / n_vt)),  C(u) = u / (1 + (u/sat)^p)^(1/p)
+
+where drop is the gate bias below mode 0 and B(drop) joins the eight modes' outputs with no carrier in ln(out). It differs from the plan's V0·exp(-m·ΔV/nVT)·I0(k·Va/nVT) in three ways that the block runs showed, each described in doc/failures/model-rectification-law.md: the carrier sees M1's own slope while the mode steps also see DIBL through the cascode, Cgd puts part of the gate's swing on the drain, and the mirror's output compresses near the top of the window. The gate bias follows a mode move through its own time constant, ahead of the output pole. After a power-down release the output stays low for the wake delay and then follows the pole. Each comparator trips with its own delay, and pd forces the output and both comparators low at once.
+
+The model bench (benches/model.py, a command bench) runs benches/model_blocks.sp on the circuits of the sign-off run at the corner and sample, fits the parameters, writes them to model_params.txt in its run folder, and runs the model through the eight transfer sweeps in Icarus (model/misdet_model_tb.sv). The model stops with an error on a missing or garbled parameter file.
+
+| Parameter | From | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| v0, mode 0 output with no carrier | DC | 0.346 V | 0.260 V | 0.474 V |
+| n_vt, slope of the mode steps | DC, eight modes | 38.3 mV | 29.6 mV | 46.2 mV |
+| n_vt_rf, M1's own slope; dibl | DC, with vcas moved | 36.1 mV; 0.067 | 28.1 mV; 0.057 | 43.3 mV; 0.073 |
+| k, carrier share at the gate; drain_share | AC at 2.4 GHz | 0.850; 0.359 | 0.864; 0.352 | 0.831; 0.366 |
+| mean mode step at the gate | DC | 22.4 mV | 23.0 mV | 20.0 mV |
+| sat, the mirror's ceiling | DC sweep of extra mirror current | 1.38 V | 1.26 V | 1.39 V |
+| tau_out, output pole | AC into the mirror's input | 12.8 ns | 14.5 ns | 11.3 ns |
+| tau_bias, gate bias after a move from mode 0 to 7 | transient, no carrier | 46.6 ns | 62.1 ns | 32.1 ns |
+| wake delay before the pole, mode 0 | transient, no carrier | 103 ns | 294 ns | 36 ns |
+| trip points, lo and hi | DC sweeps of the comparators' input | 200.7, 849.5 mV | 202.3, 849.5 mV | 198.7, 849.5 mV |
+| comparator delays, 20 mV overdrive | transient | 11.4, 21.9 ns | 13.5, 21.6 ns | 10.2, 24.0 ns |
+
+The agreement rows compare the model with two carrier runs of the transistors at each corner, mode 3 in the middle of its window and mode 7 at its top, at the amplitude that the run measures at rf. The mismatch samples make no carrier run. doc/model_vs_transfer.rst lists the model's sixteen window edges at tt beside those of the transfer bench from the same CI run. They differ by 2 to 6 mV, except mode 1's low edge, which the transfer bench reads near 0 mV because its mode 1 ramp starts while the output is still falling from mode 0.
+
+tests/cases/model_params_tt.txt and model_params_ss_cold.txt are the model bench's parameter files at tt and ss_cold, generated by `make model-params` and committed for the controller's testbench, which runs once and so cannot take them from a run of its own. The bist bench inverts the typical law of model_params_tt.txt as a tester would, with each detector's output read with the carrier off in the mode that its search found.
+
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
 
 - `make` builds the netlists and the controller for d_cosim, then runs the main job: the loop bench at tt, which prints its figures.
 - `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
@@ -115,10 +154,12 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 - `make crossings` runs the shortest bench of each block at the corner crossings that CI does not run and writes doc/crossings.rst.
 - `make settle` records how the output settles after the largest mode moves, at ss_cold and tt (benches/settle.sp; not in CI).
 - `make plots` redraws the transfer plot and the layout pictures in doc/.
+- `make model-params` regenerates the model's parameter files in tests/cases/ from the model bench at tt and ss_cold.
+- `make model-record` regenerates doc/model_vs_transfer.rst from a run of the model and transfer benches at tt.
 
-`make check` runs the tests of the bench measurements and of gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
+`make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit b824167 took 76.1 CPU minutes and 16 minutes on 8 cores. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit b0e8e54, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 49.4 CPU minutes and 11.4 minutes on 8 cores, with the model bench at three corners and 8 samples, its planted fault at three corners and the bist bench. One model run at tt, with its two carrier runs, took 1.5 CPU minutes (`signoff sim signoff/misdet.toml model --corner tt --samples 0`). The earlier CI run on commit b824167, without the model, took 76.1 CPU minutes and 16 minutes on 8 cores, so this machine ran faster for the later run. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
@@ -128,8 +169,9 @@ A whole CI run on commit b824167 took 76.1 CPU minutes and 16 minutes on 8 cores
 | layout/ | Magic scripts of det_core, det_mirror and mode_ladder, and the GDS marker fix |
 | spice/ | the macro netlist over the leaves, with the detector path as a level of its own |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the measurement script of the ramp, wake-up and loop benches |
+| model/ | the real-number model and its sweep testbench |
+| benches/ | ngspice testbenches, the measurement script of the ramp, wake-up and loop benches, and the model and bist command benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the corner crossings and the settling record, run by `make crossings` and `make settle` and not by CI |
-| tests/ | tests of the measurements, the controller testbench and the planted faults |
-| doc/ | design review table, crossing results, layout pictures and notes on the design failures met |
+| tests/ | tests of the measurements and the model, the controller testbench with its listed misses, the planted faults, and test inputs in tests/cases |
+| doc/ | design review table, crossing results, the model against the transfer bench, layout pictures and notes on the design failures met |
