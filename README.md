@@ -86,7 +86,7 @@ The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached
 
 ![Transfer curves](doc/transfer_tt.png)
 
-The curves above are the transfer bench at tt from that CI run (its transfer.txt), drawn by doc/plots/transfer.py; `make plots` redraws them from a fresh run. Each mode is ramped up and then down over 210 ns each way, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
+The curves above are the transfer bench at tt from the CI run on commit b824167 (its transfer.txt), whose three transfer rows are the same as in the run on b0e8e54, drawn by doc/plots/transfer.py; `make plots` redraws them from a fresh run. Each mode is ramped up and then down over 210 ns each way, so the output lags on both ramps. The window edges in the table are the mean of the two ramps.
 
 The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
@@ -124,7 +124,7 @@ The model is the macro as a tester or a system simulation sees it: a carrier amp
 
 where drop is the gate bias below mode 0 and B(drop) joins the eight modes' outputs with no carrier in ln(out). It differs from the plan's V0·exp(-m·ΔV/nVT)·I0(k·Va/nVT) in three ways that the block runs showed, each described in doc/failures/model-rectification-law.md: the carrier sees M1's own slope while the mode steps also see DIBL through the cascode, Cgd puts part of the gate's swing on the drain, and the mirror's output compresses near the top of the window. The gate bias follows a mode move through its own time constant, ahead of the output pole. After a power-down release the output stays low for the wake delay and then follows the pole. Each comparator trips with its own delay, and pd forces the output and both comparators low at once.
 
-The model bench (benches/model.py, a command bench) runs benches/model_blocks.sp on the circuits of the sign-off run at the corner and sample, fits the parameters, writes them to model_params.txt in its run folder, and runs the model through the eight transfer sweeps in Icarus (model/misdet_model_tb.sv). The model stops with an error on a missing or garbled parameter file.
+The model bench (benches/model.py, a command bench) runs benches/model_blocks.sp on the circuits of the sign-off run at the corner and sample, fits the parameters, writes them to model_params.txt in its run folder, and runs the model through the eight transfer sweeps in Icarus (model/misdet_model_tb.sv). The model stops with an error on a missing or garbled parameter file. The table gives the parameters of the CI run on commit b0e8e54, from the extracted core, mirror and ladder and the schematic reference and comparators.
 
 | Parameter | From | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -159,7 +159,7 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 
 `make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit b0e8e54, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 49.4 CPU minutes and 11.4 minutes on 8 cores, with the model bench at three corners and 8 samples, its planted fault at three corners and the bist bench. One model run at tt, with its two carrier runs, took 1.5 CPU minutes (`signoff sim signoff/misdet.toml model --corner tt --samples 0`). The earlier CI run on commit b824167, without the model, took 76.1 CPU minutes and 16 minutes on 8 cores, so this machine ran faster for the later run. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit b0e8e54, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 49.4 CPU minutes and 11.4 minutes on 8 cores, with the model bench at three corners and 8 samples, its planted fault at three corners and the bist bench. CI on commit 4a774aa, with the machine's own PATH and an empty HOME, took 55.6 CPU minutes and 13 minutes and gave the same values. One model run at tt, with its two carrier runs, took 1.5 CPU minutes (`signoff sim signoff/misdet.toml model --corner tt --samples 0`). The earlier CI run on commit b824167, without the model, took 76.1 CPU minutes and 16 minutes on 8 cores, so this machine ran faster for the later run. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
