@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import bist  # noqa: E402
+from model_law import bessel_i0, compressed, read_params, static_out  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_test_params.txt"
 LEVELS_MV = (30.0, 45.0, 60.0)
@@ -15,32 +16,6 @@ GAIN_DB = 12.0
 
 
 # STATIC LAW
-
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and not words[0].startswith("#") and words[0] not in ("corner", "sample", "source"):
-            params[words[0]] = float(words[1])
-    return params
-
-
-def bessel_i0(x):
-    term = total = 1.0
-    j = 1
-    while term > 1e-17 * total:
-        term *= x * x / 4.0 / (j * j)
-        total += term
-        j += 1
-    return total
-
-
-def static_out(params, mode, amplitude):
-    drive = params["k"] * (1.0 + params["dibl"] * params["drain_share"]) * amplitude / params["n_vt_rf_v"]
-    linear = params[f"base{mode}_v"] * bessel_i0(drive) ** (params["n_vt_rf_v"] / params["n_vt_v"])
-    power = params["sat_power"]
-    return linear / (1.0 + (linear / params["sat_v"]) ** power) ** (1.0 / power)
-
 
 def invert(params, mode, volts):
     low, high = 0.0, 1.0
@@ -60,11 +35,6 @@ def invert(params, mode, volts):
 def adc(volts):
     lsb = 1.2 / 1024
     return (min(max(math.floor(volts / lsb), 0), 1023) + 0.5) * lsb
-
-
-def compressed(params, linear):
-    power = params["sat_power"]
-    return linear / (1.0 + (linear / params["sat_v"]) ** power) ** (1.0 / power)
 
 
 def calibrated(typical, corner, mode, amplitude):

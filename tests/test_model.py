@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from model_law import read_params, static_out
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "misdet_model.sv"
@@ -12,41 +13,12 @@ SWEEP_BENCH = ROOT / "model" / "misdet_model_tb.sv"
 DYNAMICS_BENCH = ROOT / "tests" / "cases" / "model_test_dynamics_tb.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_test_params.txt"
 
-INFORMATIONAL = ("corner", "sample", "source")
 STEP_NS = 1.0   # the model's default step
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 EDGE = re.compile(r"^edge_(lo|hi)_m[0-7]_mv = ", re.MULTILINE)
 
 
 # STATIC LAW
-
-def bessel_i0(x):
-    quarter = x * x / 4.0
-    term = total = 1.0
-    j = 1
-    while term > 1e-17 * total:
-        term *= quarter / (j * j)
-        total += term
-        j += 1
-    return total
-
-
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#") or words[0] in INFORMATIONAL:
-            continue
-        params[words[0]] = float(words[1])
-    return params
-
-
-def static_out(params, mode, amplitude):
-    drive = params["k"] * (1.0 + params["dibl"] * params["drain_share"]) * amplitude / params["n_vt_rf_v"]
-    linear = params[f"base{mode}_v"] * bessel_i0(drive) ** (params["n_vt_rf_v"] / params["n_vt_v"])
-    power = params["sat_power"]
-    return linear / (1.0 + (linear / params["sat_v"]) ** power) ** (1.0 / power)
-
 
 def crossing(params, mode, level):
     if static_out(params, mode, 0.0) >= level:
