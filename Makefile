@@ -8,6 +8,8 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/misdet.toml
 PYTHON_EXE ?= python3
 LAYOUTS := det_core det_mirror mode_ladder
+FLOW_FINAL := build/flow/results/ihp-sg13g2/misdet_ctrl/base
+CTRL_SPICE := build/flow/misdet_ctrl.spice
 
 # The project's own Python: a virtual environment on $(PYTHON_EXE), which has the klayout module,
 # with pytest added, because a distribution's Python refuses pip.
@@ -16,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlist rtl layout check test signoff loop plots crossings settle model-params model-record clean
 
-all: netlist rtl loop
+all: netlist rtl $(CTRL_SPICE) loop
 
 netlist: $(NETLISTS)
 
@@ -34,6 +36,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+# logic_if is drawn over gate cells of its own
+build/netlist/logic_if.spice: $(wildcard xschem/logic_if_*.sch xschem/logic_if_*.sym)
 
 $(PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
@@ -56,7 +62,7 @@ check: rtl | $(PYTHON)
 # every configuration in signoff/, the macro's and each drawn block's; a failed one fails the target after the rest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout $(CTRL_SPICE)
 	@status=0; for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: check signoff
@@ -108,3 +114,41 @@ model-record: netlist rtl layout
 
 clean:
 	rm -rf build
+
+# doc/datasheet_transfer_CORNER.png, the model's static transfer at each corner, is generated here from the
+# model bench's model_curves.txt and committed with its generator
+.PHONY: datasheet-plots noise
+
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_JOBS ?= 3
+
+datasheet-plots: netlist layout | $(PYTHON)
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet
+	for corner in $(DATASHEET_CORNERS); do \
+	  $(PYTHON) doc/plots/model_curves.py build/datasheet/spec/model/$$corner/model_curves.txt \
+	    build/datasheet/spec/model/$$corner/model_params.txt doc/datasheet_transfer_$$corner.png --corner $$corner \
+	    --run "make datasheet-plots: signoff sim $(CONFIG) model --corner $$corner --samples 0" || exit 1; \
+	done
+
+# output noise of the detector path at mode 3, a record that CI does not run
+noise: netlist layout
+	signoff sim sweeps/records.toml noise --corner tt,ss_cold,ff_hot --samples 0 --out build/noise
+
+# CONTROLLER FLOW
+# The kit's stock OpenROAD flow on misdet_ctrl, in build/flow; benches/flow.py runs the same script for
+# signoff. The routed controller, as a subcircuit of the kit's cells with ports in RTL order and then
+# vdd_ctrl vss, is what the supply bench runs on vdd_ctrl.
+.PHONY: flow ctrl-spice
+
+flow:
+	bash flow/run.sh build/flow
+
+ctrl-spice: $(CTRL_SPICE)
+
+$(CTRL_SPICE): rtl/misdet_ctrl.sv $(wildcard flow/*)
+	bash flow/run.sh build/flow
+	CTRL_NETLIST=$(FLOW_FINAL)/6_final.v \
+	  CELL_SPICE=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	  CTRL_SPICE=$@ \
+	  yosys -q -l build/flow/ctrl_spice.log -c flow/ctrl_spice.tcl

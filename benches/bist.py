@@ -10,7 +10,8 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = ROOT / "tests" / "cases" / "model_params_tt.txt"
-SOURCES = [ROOT / "model" / "misdet_model.sv", ROOT / "rtl" / "misdet_ctrl.sv", ROOT / "benches" / "bist_tb.sv"]
+SOURCES = [ROOT / "model" / "misdet_model.sv", ROOT / "model" / "misdet_domain.sv", ROOT / "rtl" / "misdet_ctrl.sv",
+           ROOT / "benches" / "bist_tb.sv"]
 LEVELS = 3
 LEVEL_FIGURES = ["input_mv", "mode_in", "mode_out", "read_in_v", "read_out_v", "base_in_v", "base_out_v", "estimate_in_mv",
                  "estimate_out_mv", "gain_db", "error_db", "own_error_db"]

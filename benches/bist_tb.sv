@@ -58,7 +58,7 @@ module bist_tb;
     .hi        (hi_in)
   );
 
-  misdet_ctrl input_control (
+  misdet_domain input_control (
     .clk   (clk),
     .rst_n (rst_n),
     .pd    (pd),
@@ -80,7 +80,7 @@ module bist_tb;
     .hi        (hi_out)
   );
 
-  misdet_ctrl output_control (
+  misdet_domain output_control (
     .clk   (clk),
     .rst_n (rst_n),
     .pd    (pd),

@@ -36,7 +36,12 @@ lser p1 p2 1n
 rser p2 rf 1.5
 
 * MACRO
-xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd 0 misdet
+xdut rf out vref_lo vref_hi pd rst_n clk lo hi clk_ctrl sleep mode0 mode1 mode2 ready
++ mode_kept0 mode_kept1 mode_kept2 vdd_ctrl vdd 0 misdet
+
+* CONTROLLER'S SUPPLY LOAD
+* The controller under d_cosim draws nothing, so vdd_ctrl carries a resistor for its cells.
+rctrl vdd_ctrl 0 100k
 
 * CONTROLLER
 * One threshold at half supply: a band between in_low and in_high reads as
@@ -44,16 +49,22 @@ xdut rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/misdet_ctrl_cosim.vvp"]
-ain [clk rst_n pd lo hi] [clk_d rst_n_d pd_d lo_d hi_d] to_logic
-actrl [clk_d rst_n_d pd_d lo_d hi_d]
-+ [mode2_d mode1_d mode0_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d valid_d over_d under_d]
-+ ctrl_model
-atherm [therm0_d therm1_d therm2_d therm3_d therm4_d therm5_d therm6_d]
-+ [therm0 therm1 therm2 therm3 therm4 therm5 therm6] to_analog
+ain [clk_ctrl sleep lo hi mode_kept2 mode_kept1 mode_kept0]
++ [clk_d sleep_d lo_d hi_d kept2_d kept1_d kept0_d] to_logic
+actrl [clk_d sleep_d lo_d hi_d kept2_d kept1_d kept0_d]
++ [mode2_d mode1_d mode0_d ready_d valid_d over_d under_d] ctrl_model
+aout [mode2_d mode1_d mode0_d ready_d] [mode2_a mode1_a mode0_a ready_a] to_analog
+rmode2 mode2_a mode2 1k
+rmode1 mode1_a mode1 1k
+rmode0 mode0_a mode0 1k
+rready ready_a ready 1k
 
 * observation only, these bridges drive nothing
-aobserve [mode2_d mode1_d mode0_d valid_d over_d under_d]
-+ [mode2 mode1 mode0 valid over under] to_analog
+aobserve [valid_d over_d under_d] [valid over under] to_analog
+
+* Sparse 1.3 spent 258 s of 357 factoring the matrix over the first microsecond at ss_cold, KLU
+* 6 s of 147 over two; at tt the decisions with KLU were those without.
+.options klu
 
 .control
 set num_threads=1
@@ -63,13 +74,18 @@ set num_threads=1
 set xtrtol=50
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd)
+save v(clk) v(valid) v(mode2) v(mode1) v(mode0) v(out) v(pd) v(xdut.sel4)
 tran 100p 7250n 0 100p
 let mode_v = 4 * (v(mode2) gt 0.6) + 2 * (v(mode1) gt 0.6) + (v(mode0) gt 0.6)
 meas tran mode_wake find mode_v at=3440n
 meas tran mode_high find mode_v at=5440n
 meas tran mode_held find mode_v at=5640n
 meas tran mode_end find mode_v at=7240n
+* the first move of the wake search is from mode 0 to 4
+meas tran move_at when v(mode2) = 0.6 rise=1
+meas tran tap_at when v(xdut.sel4) = 0.6 rise=1
+let tap_delay_ns = (tap_at - move_at) * 1e9
+echo "tap_delay_ns = $&tap_delay_ns"
 wrdata loop.txt v(clk) v(valid) mode_v v(out)
 .endc
 .end

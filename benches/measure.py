@@ -221,11 +221,129 @@ def decisions(time, clock, valid, steps, level, stops=()):
     return counts
 
 
+# KEEPER
+
+def code(rows, level):
+    """Binary value of bit columns, most significant first, at each sample."""
+    return [sum(1 << (len(bits) - 1 - k) for k, bit in enumerate(bits) if bit >= level) for bits in zip(*rows)]
+
+
+def steady(time, values, hold=1e-9):
+    """Codes with every value held for less than hold replaced by the value that follows it.
+
+    The bits of a multi-bit move cross the threshold a few ps apart, so a move from 2 to 5 passes
+    through 0 or 7 for an instant, which is no mode of the circuit."""
+    runs = []
+    for i, value in enumerate(values):
+        if runs and runs[-1][0] == value:
+            runs[-1][2] = i
+        else:
+            runs.append([value, i, i])
+    result = list(values)
+    for number in range(len(runs) - 2, 0, -1):
+        value, first, last = runs[number]
+        end = time[runs[number + 1][1]]
+        if end - time[first] < hold:
+            replacement = result[runs[number + 1][1]]
+            for i in range(first, last + 1):
+                result[i] = replacement
+    return result
+
+
+def value_at(time, values, moment):
+    """Value of a sampled signal at the last sample at or before moment."""
+    index = None
+    for i, t in enumerate(time):
+        if t > moment:
+            break
+        index = i
+    if index is None:
+        raise MeasureError(f"no sample at or before {moment:.4g} s")
+    return values[index]
+
+
+def previous_code(time, values, active, moment, level):
+    """Value before the last change in the stretch where active is high up to moment, or the present value.
+
+    Changes while active is low (a clear in sleep, the load of the kept mode) are not moves."""
+    index = max(i for i, t in enumerate(time) if t <= moment)
+    present = values[index]
+    for i in range(index, 0, -1):
+        if active[i] < level or active[i - 1] < level:
+            break
+        if values[i - 1] != present:
+            return values[i - 1]
+    return present
+
+
+def keeper(time, pd, rst_n, mode, kept, ready, enable, clock_ctrl, level, window=5e-9, reach=100e-9):
+    """Errors of the mode keeper over every off event, and its least closing margin.
+
+    An off event is pd rising or rst_n falling. Where ready falls within reach after it, the keeper
+    must hold the mode present at the event or the one before it, and the controller must load that
+    mode before ready rises again; after rst_n both must be 0. An event that ready does not follow is
+    a pulse that the gates filtered, and is counted apart. The first sample counts as a power-up.
+    The margin is the time from the keeper's enable falling to the first mode change after a rising
+    edge of clk_ctrl that follows it within window.
+    """
+    if len(time) < 2:
+        raise MeasureError("the run holds fewer than two samples")
+    mode = steady(time, mode)
+    kept = steady(time, kept)
+    off = [p >= level or r < level for p, r in zip(pd, rst_n)]
+    events = [(time[0], "reset")]
+    for i in range(1, len(time)):
+        if off[i] and not off[i - 1]:
+            events.append((time[i], "reset" if rst_n[i] < level else "pd"))
+    ready_rises = crossings(time, ready, level, True)
+    ready_falls = crossings(time, ready, level, False)
+    keep_errors = 0
+    reset_errors = 0
+    filtered = 0
+    kept_seen = set()
+    for moment, kind in events:
+        if moment > time[0]:
+            if value_at(time, ready, moment) < level:
+                raise MeasureError(f"ready is low at the event at {moment:.4g} s, so it tests nothing")
+            falls = [t for t in ready_falls if moment <= t <= moment + reach]
+            if not falls:
+                filtered += 1
+                continue
+            start = falls[0]
+        else:
+            start = moment
+        later = [t for t in ready_rises if t > start]
+        if not later:
+            raise MeasureError(f"ready never rises again after the event at {moment:.4g} s")
+        before_ready = later[0] - 1e-9
+        held = value_at(time, kept, before_ready)
+        loaded = value_at(time, mode, before_ready)
+        if kind == "reset":
+            reset_errors += held != 0 or loaded != 0
+            continue
+        allowed = {value_at(time, mode, moment), previous_code(time, mode, ready, moment, level)}
+        keep_errors += held not in allowed or loaded != held
+        kept_seen.add(held)
+    enable_falls = crossings(time, enable, level, False)
+    margins = []
+    for rise in crossings(time, clock_ctrl, level, True):
+        closing = [t for t in enable_falls if rise - window <= t <= rise]
+        if not closing:
+            continue
+        start = closing[-1]
+        following = [i for i in range(1, len(time)) if start < time[i] <= rise + window and mode[i] != mode[i - 1]]
+        if following:
+            margins.append(time[following[0]] - start)
+    if not margins:
+        raise MeasureError("no mode change follows a closing of the keeper")
+    return keep_errors, reset_errors, min(margins), len(events), filtered, len(margins), kept_seen
+
+
 # COMMAND
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["transfer", "slope", "wake", "loop"])
+    parser.add_argument("kind", choices=["transfer", "slope", "wake", "loop", "keeper"])
     parser.add_argument("data", nargs="+")
     parser.add_argument("--carrier", type=float, default=0.0)
     parser.add_argument("--steps", type=float, nargs="*", default=[])
@@ -234,9 +352,12 @@ def main(argv=None):
     parser.add_argument("--holds", type=float, nargs="*", default=[])
     parser.add_argument("--blank", type=int, default=None)
     parser.add_argument("--level", type=float, default=0.6)
+    parser.add_argument("--supply", type=float, default=None, help="logic threshold at half this supply")
     parser.add_argument("--settle", type=float, default=0.0)
     parser.add_argument("--release", type=float, default=0.0)
     args = parser.parse_args(argv)
+    if args.supply is not None:
+        args.level = 0.5 * args.supply
     try:
         if args.kind == "transfer":
             time, out, rf, mode = read_columns(args.data[0], ["time", "v(out)", "v(rf)", "v(mode)"])
@@ -270,6 +391,23 @@ def main(argv=None):
                 # the kept mode is right only if the first decision after the release is already valid
                 kept = all(counts[start] == args.blank + 1 for start in args.holds)
                 print(f"release_valid = {int(kept)}")
+        elif args.kind == "keeper":
+            names = ["time", "v(pd)", "v(rst_n)", "v(mode2)", "v(mode1)", "v(mode0)", "v(mode_kept2)",
+                     "v(mode_kept1)", "v(mode_kept0)", "v(ready)", "v(xdut.xlogic.en)", "v(clk_ctrl)"]
+            columns = read_columns(args.data[0], names)
+            time, pd, rst_n = columns[:3]
+            mode = code(columns[3:6], args.level)
+            kept = code(columns[6:9], args.level)
+            ready, enable, clock_ctrl = columns[9:]
+            keep_errors, reset_errors, margin, events, filtered, moves, seen = keeper(
+                time, pd, rst_n, mode, kept, ready, enable, clock_ctrl, args.level)
+            print(f"events = {events}")
+            print(f"filtered = {filtered}")
+            print(f"moves = {moves}")
+            print(f"kept_modes = {len(seen - {0})}")
+            print(f"keep_errors = {keep_errors}")
+            print(f"reset_errors = {reset_errors}")
+            print(f"close_margin_ns = {1e9 * margin:.3f}")
         elif args.kind == "wake":
             worst = None
             for number, path in enumerate(args.data):

@@ -374,6 +374,19 @@ def model_run(folder, params_path, arguments, name):
     return text
 
 
+def model_curves(folder, params_path):
+    """Writes model_curves.txt, the model's static output of every mode from 0 to 320 mV, and checks its shape."""
+    path = folder / "model_curves.txt"
+    model_run(folder, params_path, [f"+curves={path}"], "curves")
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}")
+    if len(rows) != 322 or any(len(row) != 1 + MODES for row in rows):
+        raise ModelError(f"{path} is not a header and 321 rows of {1 + MODES} columns")
+    return path
+
+
 def model_point(folder, params_path, mode, amplitude, name):
     text = model_run(folder, params_path, [f"+point_mode={mode}", f"+point_amplitude={amplitude:.9g}"], name)
     found = re.findall(r"(?m)^\s*point0?_out_v\s*=\s*(\S+)\s*$", text)
@@ -418,6 +431,7 @@ def main(argv=None):
             return 0
 
         edges = parse_edges(model_run(folder, params_path, ["+sweep"], "sweep"))
+        model_curves(folder, params_path)
         overlap, low, high = window_figures(edges)
         print(f"v0_v = {extras['v0_v']:.6g}")
         for name in ("n_vt_v", "n_vt_rf_v", "k", "dibl", "drain_share", "tau_out_ns", "tau_bias_ns", "wake_ns",

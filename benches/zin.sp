@@ -6,10 +6,8 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vpdb pdb_src 0 {vdd}
-rpdb pdb_src pd_b 1k
 .param mode=3
-.include $ROOT/benches/selects.inc
+.include $ROOT/benches/controls.inc
 vref ref 0 1.0
 rdiv_top ref vref_hi 30k
 rdiv_mid vref_hi vref_lo 130k
@@ -21,8 +19,8 @@ rport port p1 50
 lser p1 p2 1n
 rser p2 rf 2.5
 
-xdut rf out vref_lo vref_hi pd pd_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 lo hi vdd 0 sink sink misdet_path
+xdut rf out vref_lo vref_hi pd rst_n clk lo hi clk_ctrl sleep mode0 mode1 mode2 ready
++ mode_kept0 mode_kept1 mode_kept2 vdd_ctrl vdd 0 misdet
 clo lo 0 3f
 chi hi 0 3f
 

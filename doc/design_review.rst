@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3, and the loop bench found S4 during the build. A review of the drawn macro, of the parts not yet built, added DR18 to DR24. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
+The plan was reviewed before design by reviewers who had no part in it, working from the requirements and the plan alone, by reading and hand calculation. A second review of the plan added the cases S1 to S3, and the loop bench found S4 during the build. A review of the drawn macro, of the parts then not yet built, added DR18 to DR24. Each finding below was checked against the plan and the kit, and the plan was fixed where it held. No limit was eased.
 
 Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_mirror and mode_ladder extracted from their layout and the other blocks simulated from their schematics, unless a row says otherwise. The bench is named in the last column.
 
@@ -58,7 +58,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, power-down. The controller's flops leak tens of nA, so 100 nA is met only by leaving the logic out.
      - medium
      - The supply row counts every supply once the flow exists.
-     - Not built yet: listed in signoff/pending.
+     - supply, with the routed controller as the kit's cells on vdd_ctrl (see DR15 and DR22): @@PD
    * - DR10
      - CI time near 140 CPU minutes.
      - medium
@@ -77,8 +77,8 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
    * - S1
      - ff_hot, power-down. Some 16 flops of the controller leak 160 nA to 1.6 uA, above the whole limit.
      - high
-     - Held. A scratch run of the kit's sg13g2_dfrbp_1 at ff_hot gave 26 nA for one flop (mean of two states), so the 19 flops of the controller would draw about 500 nA. Not built yet: the controller needs a supply switched off in power-down, with the mode kept in a few low-leakage latches on vdd. This goes with the flow.
-     - Listed in signoff/pending (controller_cells_in_supply).
+     - Held. A scratch run of the kit's sg13g2_dfrbp_1 at ff_hot gave 26 nA for one flop (mean of two states), so the controller's flops would draw about 500 nA. The controller's supply is switched off in power-down and the mode kept in low-leakage latches on vdd (the amended plan's power domain).
+     - The controller runs on vdd_ctrl, which logic_if switches off in power-down through a thick-oxide header, and the mode is kept in three latches of logic_if on vdd. supply, with the routed controller as the kit's cells: @@PD
    * - S2
      - ff_hot, mode 7. A 2 uA window top needs IB0 near 30 nA, which the 0.13 um nMOS reaches near Vgs = 0, so the ladder's sink has no headroom.
      - high
@@ -87,8 +87,8 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
    * - S3
      - A decision clock left running in power-down switches more charge than 100 nA pays for.
      - medium
-     - Held in part. The controller gates its clock at the root while pd is high, with a latch-based gate, so only the two synchroniser flops and the gate see the clock. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock still drew 70 nA at ff_hot, so the clock must also stop at the macro's edge in power-down. This goes with the switched supply of S1.
-     - Controller testbench runs pd with the clock running and stopped. The supply bench does not yet hold the controller's cells (S1).
+     - Held. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock drew 70 nA at ff_hot. The clock stops at the macro's edge, in logic_if, and the controller has no clock gate of its own.
+     - logic_if stops the clock at the macro's edge: clk enters it through a NAND with off, so in power-down nothing on vdd toggles with it, and the controller's own clock gate is gone. supply runs power-down with the 4 MHz clock running (@@PD).
    * - S4
      - ss_cold, search after a wake into 150 mV, moves 0, 4. The gate bias settles through Rb, the tap switch, the ladder and the replica diode, so 125 ns after a move the output is still several times its final value. Valid rises on mode 4 while the output falls through the window and drops at the next decision, and the search misses the bench's timeline. DR8 budgeted only the output pole.
      - high
@@ -98,32 +98,32 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Every corner, every pd rising edge. The keeper can take 000 or a mix of two modes before it closes, and the ladder wakes in mode 0.
      - high
      - Keeper closed before its data can change, data ahead of the isolation, enable open only while the clock is low.
-     - Not built yet: the keeper and the controller's power domain come with the flow (signoff/pending, controller_cells_in_supply). The loop now holds 250 mV through its power-down, and its first decision after the release is valid at every corner (project row release_hold), with the mode kept by the controller under d_cosim.
+     - keeper (logic_if on transistors, the macro as its load, the controller under d_cosim with bridges of 0.1 ns, no carrier): 33 events, among them pd edges from 2 ns before to 2 ns after both clock edges and across the period, kept modes 1 to 7, pulses of 0.5 to 5 ns, two rst_n pulses and a power-up; keep_errors 0 at every corner (project row keeper_holds). Three faults of the first cut showed on the way (doc/failures/keeper-enable-race.md). loop, release_hold: the first decision after a power-down held at 250 mV is valid at every corner, with the mode loaded from the keeper.
    * - DR14
      - Every bench that sets a mode. misdet keeps therm as input pins while logic_if would drive the same nets.
      - medium
      - therm internal to misdet, benches drive mode and ready through 1 kohm.
-     - Not built yet: misdet still takes therm as pins, buffered by logic_if, which now also decodes them into the tap selects, so each ladder net has one driver. The benches of the detector path drive the tap selects through 1 kohm.
+     - misdet takes mode[2:0] and ready and gives clk_ctrl, sleep, mode_kept[2:0] and vdd_ctrl; therm is internal. keeper, loop, supply, v0 and zin drive the macro's pins, with mode and ready through 1 kohm in every bench that sets a mode (benches/controls.inc). slope, wake and transfer still drive the tap selects of the detector path through 1 kohm, as logic_if does: with logic_if on transistors the slope bench took three times the CPU (115 s against 38 s at tt, KLU no better) and read 8.93 V/V against 8.67, because the carrier sees the tap switches' gates held by logic_if's long pMOS, so the path alone gives the lower, binding figure.
    * - DR15
      - ff_hot, power-down with the clock running. The bench's own drivers and a half-collapsed vdd_ctrl distort pd_na.
      - high
      - Bench drivers on their own supply, power-down run of its own with vdd_ctrl started at 0 V.
-     - Not built yet: there is no vdd_ctrl before the power domain. The supply bench runs 1 us at 60 ps steps, and pd_na is measured 550 ns after pd rises.
+     - supply: the drivers run from a source of their own; the switched domain is a run of its own with vdd_ctrl started at 0 V and the clock running, and the analog path with logic_if runs apart. @@PDPARTS
    * - DR16
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller counts the five blanking cycles from the release, with the synchroniser inside them. loop: one 7.25 us sequence (a wake into 150 mV that needs a search, the 250 mV step, a power-down with 250 mV held, a release), which gives each search the eight decisions of the settle row. The slope, wake, supply and transfer benches were shortened, and the detector-path benches leave logic_if out. Magic extracts every finger as a device, so det_core is drawn as four fingers of 6 um a unit (28 transistors, was 75) and det_mirror as one finger of 4 um a unit (9, was 16), and logic_if's decode takes therm straight from the controller (93 transistors, was 114). Coarser steps compared with finer ones: the slope at 40 ps against 25 ps moved the window edges by 0.15 mV; the transfer at 40 ps against 30 ps by 0.9 mV at most (50 ps moved them by 2.2 mV and was not taken); the loop's settings gave the same decisions as finer ones at tt and ff_hot. Larger steps in the wake (80 and 100 ps) and the supply (100 ps) took more CPU time, not less, so those stay at 50 and 60 ps. The slope ramp runs at 0.75 mV/ns and the wake runs end at 1 us (each change measured once, in its bench's comments). CI on commit b824167: 76.1 CPU minutes and 16 minutes on 8 cores. The benches that existed before this change took 75.8 CPU minutes of those (summed from their run folders: loop 33.4, slope 15.7, wake 9.8, transfer 7.4, supply 5.1, comp 3.1, v0 0.8), against the 60 aimed at. On two cores (the same CI under taskset, same commit) the whole CI took 60.9 CPU minutes and 31 minutes, and the same benches 58.8 CPU minutes (loop 25.7, slope 12.7, wake 7.7, transfer 5.4, supply 3.6, comp 2.7, v0 0.6), because eight simultaneous runs on this machine each take about a quarter longer. The aim is met on two cores, by 1.2 CPU minutes, and not on eight. The loop grew from 23 to 26 CPU minutes to 33 on eight cores when each search got the eight decisions of the settle row and the controller its second reading after a move (S4). It runs at the 100 ps step and 3.5 Newton iterations a step that its carrier needs, with 227 transistors of which logic_if holds 93.
+     - The controller loads the kept mode on the third edge after sleep falls and decides on the sixth; sleep falls 68 ns (tt) to 102 ns (ss_cold) after the release, so the first decision comes on the sixth or seventh edge after pd falls. loop: one 7.25 us sequence, with KLU, which cut the factoring at ss_cold from 258 s to 6 s a microsecond. @@CI
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium
      - One off signal, pd OR NOT rst_n, released only after vdd_ctrl is up.
-     - Not built yet: comes with the controller's power domain. The controller testbench drives short pd pulses and a reset during pd on the present controller.
+     - keeper: pd pulses of 0.5, 1, 2 and 5 ns (shorter than the delay of late off, so they close the keeper and leave the controller running), two rst_n pulses with pd low and a power-up with pd low; reset_errors 0 and keep_errors 0 at every corner. The controller's testbench drives the same cases on the logic model of the domain (model/misdet_domain.sv).
    * - DR18
      - Every corner, every mode move. Taps decoded from a keeper that is open only while the clock is low reach the ladder at the falling edge, the edge that samples the comparators, so every first reading after a move comes from the old mode.
      - high
      - The tap decode takes the controller's live mode while ready is high and off is low, and the kept mode otherwise.
-     - Not built yet: the keeper comes with the controller's power domain. The case does not hold for the circuit as built, whose tap decode in logic_if takes therm straight from the controller, so a move reaches the ladder at the rising edge that makes it. loop meets release_hold, function and settle at every corner with that decode.
+     - logic_if takes the taps from the controller's mode while ready is high and late off is low, and from mode_kept otherwise. loop prints the delay from a mode change to its tap select: @@TAP
    * - DR19
      - ss_cold, a move from mode 0 to 7 at 275 mV. The transistors still read hi 118 ns after the move, because the gate bias settles through the tap switch, the ladder and Rb; a model with only the output pole reads valid there.
      - high
@@ -138,17 +138,17 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Every corner, a pd edge in the high phase after a move. The keeper's enable can close after the mode has started to change in silicon, though not under d_cosim's 1 ns bridges.
      - high
      - clk_ctrl rises only after the keeper's enable has fallen; the keeper bench runs the bridges at 0.1 ns.
-     - Not built yet: comes with the keeper and the controller's power domain.
+     - keeper, project row keeper_closing (0.05 ns or more): the least time from the keeper's enable falling to a mode change at its input, over every move, @@CLOSE
    * - DR22
      - CI time. The routed controller in the supply bench's carrier transient, and the model's carrier runs in every mismatch sample, take CI past 120 CPU minutes.
      - medium
      - The switched domain runs in a transient of its own with no carrier; the model's carrier runs are made at the corners only.
-     - model makes its two carrier runs at the corners and none in the mismatch samples, whose parameters come from DC, AC and transients with no carrier. The supply bench's split is not built yet.
+     - supply runs the switched domain (logic_if and the routed controller, 1,770 transistors) in transients of its own with no carrier, 1 us in power-down at ff_hot and 1.7 us active at tt, and the analog path with logic_if apart. @@SUPPLYCPU
    * - DR23
      - ff_hot, power-down. With no carrier the analog blocks draw 23.7 nA, with 400 mV on rf 14.8 nA, because the carrier pumps charge back into vdd.
      - medium
      - pd_na counts the greater of the two cases.
-     - Not built yet: comes with the supply bench's rework for the controller's cells. supply still measures with 400 mV on rf alone.
+     - supply at ff_hot: the analog path draws @@PATHNA; the greater case counts.
    * - DR24
      - A fresh machine whose first python3 is the distribution's. pip refuses to install pytest there, and the layout tests need the klayout module of $PYTHON_EXE.
      - low

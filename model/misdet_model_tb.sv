@@ -140,6 +140,29 @@ module misdet_model_tb;
     end
   endtask
 
+  // CURVES
+  // +curves=FILE writes the static output of every mode against the amplitude,
+  // 0 to CURVE_TOP_MV in 1 mV steps, for the datasheet's transfer plots.
+  localparam int CURVE_TOP_MV = 320;
+
+  task automatic curves(input string path);
+    int handle;
+    handle = $fopen(path, "w");
+    if (handle == 0)
+      $fatal(1, "+curves: cannot write %s", path);
+    $fdisplay(handle, "# static output of misdet_model, written by model/misdet_model_tb.sv +curves from %s",
+              dut.params_path);
+    $fwrite(handle, "amplitude_mv");
+    for (int m = 0; m < 8; m++) $fwrite(handle, " mode%0d_v", m);
+    $fwrite(handle, "\n");
+    for (int step = 0; step <= CURVE_TOP_MV; step++) begin
+      $fwrite(handle, "%0d", step);
+      for (int m = 0; m < 8; m++) $fwrite(handle, " %.6f", dut.static_out(m, 1.0e-3 * step));
+      $fwrite(handle, "\n");
+    end
+    $fclose(handle);
+  endtask
+
   // MAIN
   initial begin
     real   top;
@@ -148,6 +171,7 @@ module misdet_model_tb;
     int    point_mode;
     string point_list;
     real   ramp_uv_per_ns;
+    string curves_path;
 
     dut.load_parameters();
     if ($value$plusargs("ramp_uv_per_ns=%f", ramp_uv_per_ns)) begin
@@ -156,6 +180,10 @@ module misdet_model_tb;
       ramp_v_per_ns = 1.0e-6 * ramp_uv_per_ns;
     end
     settle_ns = 20.0 * (dut.tau_bias + dut.tau_out) + dut.delay_lo + dut.delay_hi;
+
+    curves_path = "";
+    if ($value$plusargs("curves=%s", curves_path))
+      curves(curves_path);
 
     if ($test$plusargs("sweep")) begin
       top = 0.0;
@@ -175,8 +203,8 @@ module misdet_model_tb;
       if (!$value$plusargs("point_amplitude=%s", point_list))
         $fatal(1, "+point_mode needs +point_amplitude=A1,A2,...");
       points(point_mode, point_list);
-    end else begin
-      $fatal(1, "run with +sweep or with +point_mode=M +point_amplitude=A1,A2,...");
+    end else if (curves_path.len() == 0) begin
+      $fatal(1, "run with +sweep, +curves=FILE or +point_mode=M +point_amplitude=A1,A2,...");
     end
 
     $finish;

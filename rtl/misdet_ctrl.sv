@@ -1,29 +1,26 @@
-// Mode search controller of the misdet amplitude detector.
+// Mode search controller of the misdet amplitude detector, on the switched supply vdd_ctrl.
 `timescale 1ns / 1ps
 
 module misdet_ctrl (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       pd,
+  input  logic       clk,         // clk_ctrl, stopped low by logic_if while off
+  input  logic       sleep,       // high from off until vdd_ctrl is up
   input  logic       lo,
   input  logic       hi,
+  input  logic [2:0] mode_kept,   // logic_if's keeper, on the always-on supply
   output logic [2:0] mode,
-  output logic [6:0] therm,
+  output logic       ready,       // mode is loaded and may be kept
   output logic       valid,
   output logic       over,
   output logic       under
 );
 
-  localparam logic [2:0] BLANK_CYCLES = 3'd5;   // from the release, synchroniser included
+  localparam logic [2:0] BLANK_CYCLES = 3'd5;   // from the release, synchroniser and load included
   localparam logic [2:0] SYNC_CYCLES  = 3'd2;
   localparam logic [2:0] MODE_LOW     = 3'd0;
   localparam logic [2:0] MODE_HIGH    = 3'd7;
 
-  logic       sleep;          // clears everything but the mode
   logic [1:0] wake_sync;
   logic       awake;
-  logic       gate_enable;
-  logic       gated_clk;
   logic       lo_sample;
   logic       hi_sample;
   logic       moved;          // the mode changed on the last decision
@@ -31,6 +28,7 @@ module misdet_ctrl (
   logic       settled;
   logic [2:0] blank_count;
   logic       blanking;
+  logic       loading;
   logic [2:0] low_bound;
   logic [2:0] high_bound;
   logic [2:0] next_mode;
@@ -41,29 +39,17 @@ module misdet_ctrl (
   logic       next_under;
   logic [3:0] bound_sum;
 
-  assign sleep = pd | ~rst_n;
-
   // WAKE SYNCHRONISER
-  // It runs on the free clock because the gated clock is stopped until it
-  // reports the release. Only these two flops and the gate see the clock
-  // during power-down.
+  // sleep is asynchronous to clk, so every register is cleared at once and
+  // released through these two flops.
   always_ff @(posedge clk or posedge sleep)
     if (sleep) wake_sync <= 2'b00;
     else       wake_sync <= {wake_sync[0], 1'b1};
 
   assign awake = wake_sync[1];
 
-  // CLOCK GATE
-  // The latch is transparent while clk is low, so the enable can only change
-  // between pulses and the gated clock carries no runt pulse. The enable
-  // drops asynchronously with pd, which the latch holds off until clk is low.
-  always_latch
-    if (!clk) gate_enable <= awake;
-
-  assign gated_clk = clk & gate_enable;
-
   // COMPARATOR SAMPLES
-  always_ff @(negedge gated_clk or posedge sleep)
+  always_ff @(negedge clk or posedge sleep)
     if (sleep) begin
       lo_sample <= 1'b0;
       hi_sample <= 1'b0;
@@ -73,14 +59,20 @@ module misdet_ctrl (
     end
 
   // WAKE BLANKING
-  // The gated clock starts only after the synchroniser's two cycles, so the
-  // count starts there and the first decision comes on the sixth edge after
-  // the release, 1.25 us after pd falls.
+  // The count starts after the synchroniser's two cycles. The kept mode is
+  // loaded on the first edge after it and ready rises on the next, so the
+  // keeper never takes a cleared mode. The first decision comes on the sixth
+  // edge after the release, 1.25 us after pd falls.
   assign blanking = blank_count != BLANK_CYCLES;
+  assign loading  = awake && blank_count == SYNC_CYCLES;
 
-  always_ff @(posedge gated_clk or posedge sleep)
-    if (sleep)         blank_count <= SYNC_CYCLES;
-    else if (blanking) blank_count <= blank_count + 3'd1;
+  always_ff @(posedge clk or posedge sleep)
+    if (sleep)                  blank_count <= SYNC_CYCLES;
+    else if (awake && blanking) blank_count <= blank_count + 3'd1;
+
+  always_ff @(posedge clk or posedge sleep)
+    if (sleep)                           ready <= 1'b0;
+    else if (awake && !loading && blanking) ready <= 1'b1;
 
   // SETTLING
   // After a move the output approaches its new level from the side it came
@@ -138,12 +130,14 @@ module misdet_ctrl (
   end
 
   // DECISION REGISTERS
-  // The mode is cleared by rst_n alone, so it survives power-down.
-  always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n)         mode <= MODE_LOW;
+  // Every register clears in sleep, as the unpowered domain would, and the
+  // mode comes back from the keeper.
+  always_ff @(posedge clk or posedge sleep)
+    if (sleep)          mode <= MODE_LOW;
+    else if (loading)   mode <= mode_kept;
     else if (!blanking) mode <= next_mode;
 
-  always_ff @(posedge gated_clk or posedge sleep)
+  always_ff @(posedge clk or posedge sleep)
     if (sleep) begin
       low_bound  <= MODE_LOW;
       high_bound <= MODE_HIGH;
@@ -161,10 +155,5 @@ module misdet_ctrl (
       moved      <= next_mode != mode;
       moved_up   <= next_mode > mode;
     end
-
-  // THERMOMETER CODE
-  always_comb
-    for (int k = 0; k < 7; k++)
-      therm[k] = k < mode;
 
 endmodule

@@ -28,11 +28,14 @@ xw_vb vb vss cparasitic c=3f
 .ends misdet_path
 
 * MACRO
-.subckt misdet rf out vref_lo vref_hi pd therm0 therm1 therm2 therm3 therm4 therm5 therm6 lo hi vdd vss
+* The controller sits outside on vdd_ctrl: clk_ctrl, sleep, lo, hi and mode_kept go to it, and
+* mode and ready come back. therm is internal, decoded from the live or the kept mode.
+.subckt misdet rf out vref_lo vref_hi pd rst_n clk lo hi clk_ctrl sleep mode0 mode1 mode2 ready
++ mode_kept0 mode_kept1 mode_kept2 vdd_ctrl vdd vss
 
-xlogic vdd vss pd pd_i pd_b_i therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
-+ lo_comp hi_comp lo hi logic_if
+xlogic vdd vss vdd_ctrl pd rst_n clk clk_ctrl sleep mode0 mode1 mode2 ready
++ mode_kept0 mode_kept1 mode_kept2 pd_i pd_b_i sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 lo_comp hi_comp lo hi logic_if
 
 * The ladder sink's amplifier drives its cascode gate through sink_drive.
 xpath rf out vref_lo vref_hi pd_i pd_b_i sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7

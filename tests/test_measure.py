@@ -282,3 +282,144 @@ def test_holds_need_blank_and_a_wake(tmp_path):
     write(path, ["time", "v(clk)", "v(valid)"], [time, clock, valid])
     assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--wakes", "0.11e-6", "--holds", "0.11e-6"]) == 1
     assert measure.main(["loop", str(path), "--steps", "2.26e-6", "--holds", "0.11e-6", "--blank", "5"]) == 1
+
+
+# KEEPER
+
+NS = 1e-9
+
+
+class KeeperRun:
+    """Digital traces on a 0.1 ns grid: levels at 0 or 1, events given in ns."""
+
+    def __init__(self, end_ns=400.0):
+        self.time = [k * 0.1 * NS for k in range(int(end_ns * 10) + 1)]
+        count = len(self.time)
+        self.pd = [0.0] * count
+        self.rst_n = [1.0] * count
+        self.mode = [0] * count
+        self.kept = [0] * count
+        self.ready = [1.0] * count
+        self.enable = [1.0] * count
+        self.clock_ctrl = [0.0] * count
+
+    def index(self, at_ns):
+        return int(round(at_ns * 10))
+
+    def set(self, trace, from_ns, value, to_ns=None):
+        end = len(self.time) if to_ns is None else self.index(to_ns)
+        for i in range(self.index(from_ns), end):
+            trace[i] = value
+
+    def move(self, edge_ns, new_mode, margin_ns):
+        """Enable falls at the edge, clk_ctrl rises 0.1 ns later, the mode moves margin_ns after the enable."""
+        self.set(self.enable, edge_ns, 0.0, edge_ns + 125.0)
+        self.set(self.clock_ctrl, edge_ns + 0.1, 1.0, edge_ns + 125.0)
+        self.set(self.mode, edge_ns + margin_ns, new_mode)
+
+    def figures(self):
+        return measure.keeper(self.time, self.pd, self.rst_n, self.mode, self.kept, self.ready,
+                              self.enable, self.clock_ctrl, 0.5)
+
+
+def held_run(kept_value, margins=(0.3, 0.7)):
+    """Mode 0 at power-up, moves to 3 and then 4, pd in the high phase after the second move, release, ready."""
+    run = KeeperRun()
+    run.set(run.ready, 0.0, 0.0, 20.0)
+    run.move(50.0, 3, margins[0])
+    run.set(run.kept, 176.0, 3)
+    run.move(200.0, 4, margins[1])
+    run.set(run.pd, 210.0, 1.0, 260.0)
+    run.set(run.ready, 212.0, 0.0, 350.0)
+    run.set(run.kept, 210.0, kept_value)
+    run.set(run.mode, 213.0, 0)
+    run.set(run.mode, 300.0, kept_value)
+    return run
+
+
+def test_keeper_holding_the_mode_before_the_move_is_no_error():
+    keep_errors, reset_errors, margin, events, filtered, moves, seen = held_run(3).figures()
+    assert (keep_errors, reset_errors, events, filtered, moves) == (0, 0, 2, 0, 2)
+    assert margin == pytest.approx(0.3 * NS, abs=0.06 * NS)
+    assert seen == {3}
+
+
+def test_keeper_holding_a_mix_of_two_modes_is_an_error():
+    # 3 (011) to 4 (100) kept as 7 (111)
+    assert held_run(7).figures()[0] == 1
+
+
+def test_keeper_least_margin_in_either_order():
+    assert held_run(3, (0.3, 0.7)).figures()[2] == pytest.approx(0.3 * NS, abs=0.06 * NS)
+    assert held_run(3, (0.7, 0.3)).figures()[2] == pytest.approx(0.3 * NS, abs=0.06 * NS)
+
+
+def test_keeper_load_of_another_mode_is_an_error():
+    run = held_run(3)
+    run.set(run.mode, 300.0, 5)
+    assert run.figures()[0] == 1
+
+
+def test_keeper_reset_must_clear_the_kept_mode():
+    run = held_run(3)
+    run.set(run.rst_n, 210.0, 0.0, 230.0)
+    run.set(run.pd, 0.0, 0.0)
+    assert run.figures()[1] == 1
+    run.set(run.kept, 210.0, 0)
+    run.set(run.mode, 300.0, 0)
+    assert run.figures()[:2] == (0, 0)
+
+
+def test_keeper_needs_ready_after_every_event():
+    run = held_run(3)
+    run.set(run.ready, 212.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        run.figures()
+
+
+def test_keeper_counts_a_filtered_pulse_apart():
+    run = held_run(3)
+    run.set(run.pd, 100.0, 1.0, 100.5)
+    figures = run.figures()
+    assert figures[0] == 0 and figures[3:5] == (3, 1)
+
+
+def test_keeper_mode_before_ignores_the_load():
+    # mode 4 before the power-down, cleared and loaded as 3: pd with no move since keeps only 3
+    run = held_run(3)
+    run.set(run.pd, 380.0, 1.0, 385.0)
+    run.set(run.ready, 382.0, 0.0, 395.0)
+    run.set(run.kept, 381.0, 4)
+    run.set(run.mode, 383.0, 0)
+    run.set(run.mode, 390.0, 4)
+    assert run.figures()[0] == 1
+
+
+def test_keeper_needs_a_move():
+    run = KeeperRun()
+    run.set(run.ready, 0.0, 0.0, 20.0)
+    with pytest.raises(measure.MeasureError):
+        run.figures()
+
+
+def test_keeper_command_fails_on_a_missing_or_garbled_file(tmp_path):
+    assert measure.main(["keeper", str(tmp_path / "absent.txt")]) == 1
+    garbled = tmp_path / "keeper.txt"
+    garbled.write_text("time v(pd)\n0 zero\n")
+    assert measure.main(["keeper", str(garbled)]) == 1
+
+
+def test_steady_drops_an_instant_between_two_modes():
+    time = [k * 0.01e-9 for k in range(400)]
+    codes = [2] * 100 + [0] * 3 + [5] * 297
+    assert measure.steady(time, codes) == [2] * 100 + [5] * 300
+    # a value held for 2 ns is a mode of its own
+    codes = [2] * 100 + [0] * 200 + [5] * 100
+    assert measure.steady(time, codes) == codes
+
+
+def test_keeper_ignores_the_instant_code_of_a_multi_bit_move():
+    run = held_run(3)
+    # the move from 3 (011) to 4 (100) passes through 7 for 0.1 ns before it settles
+    run.set(run.mode, 200.7, 7, 200.8)
+    assert run.figures()[0] == 0

@@ -7,6 +7,7 @@ module misdet_ctrl_tb;
   localparam int  FRESH_LIMIT     = 7;       // from a held mode: a miss, then three moves that each may wait once
   localparam int  MOVED_LIMIT     = 11;      // a move during a search costs four more at most
   localparam int  WAKE_EDGES      = 6;       // five blanked from the release, synchroniser included, one decision
+  localparam time SLEEP_DELAY     = 100ns;   // logic_if holds sleep until vdd_ctrl is up (68 to 102 ns)
   localparam int  MESSAGE_LIMIT   = 40;
   localparam int  ABOVE           = 8;       // set index for an amplitude above every window
   localparam int  BELOW           = -1;      // set index for an amplitude below every window
@@ -28,7 +29,7 @@ module misdet_ctrl_tb;
   logic       over;
   logic       under;
 
-  misdet_ctrl dut (.*);
+  misdet_domain #(.SLEEP_DELAY(SLEEP_DELAY)) dut (.*);
 
   // DETECTOR MODEL
   // The model sleeps while the stand-in's own cases run, because stepping it
@@ -294,6 +295,20 @@ module misdet_ctrl_tb;
     if (on_model && clk && !pd) #HALF_PERIOD;
   endtask
 
+  // EDGES BEFORE THE FALL OF SLEEP
+  int clock_rises         = 0;
+  int rises_at_sleep_fall = 0;
+
+  always @(posedge clk) clock_rises++;
+  always @(negedge dut.sleep) rises_at_sleep_fall = clock_rises;
+
+  // MODE BEFORE THE LAST EDGE
+  // A pd edge in the high phase after a move keeps the mode before it, since
+  // the keeper is open only while the clock is low.
+  logic [2:0] mode_before_edge;
+
+  always @(posedge dut.clk_ctrl) mode_before_edge = dut.mode_ctrl;
+
   // CLOCK GATE MONITOR
   // A gated edge must coincide with an edge of the free clock, and the gate
   // must stay shut while pd is high.
@@ -301,13 +316,13 @@ module misdet_ctrl_tb;
   int gate_rises  = 0;
   bit gate_watch  = 1'b0;
 
-  always @(posedge dut.gated_clk)
+  always @(posedge dut.clk_ctrl)
     if (gate_watch) begin
       gate_rises++;
       if ($time != last_rise || !clk || pd) gate_faults++;
     end
 
-  always @(negedge dut.gated_clk)
+  always @(negedge dut.clk_ctrl)
     if (gate_watch && ($time != last_fall || clk)) gate_faults++;
 
   // SEARCH HELPERS
@@ -400,15 +415,18 @@ module misdet_ctrl_tb;
   // release_phase after the first falling edge. edges_done counts edges
   // already past since the release. Returns the count of free clock edges
   // after the release at which the mode or the flags first changed, or 0.
+  // Edges that rise while sleep is still high after the release are not
+  // counted, since the controller starts from the fall of sleep.
   task automatic wake_edge(input time release_phase, input int edges_done, input int limit,
                            output int edge_count);
     logic [2:0] held_mode;
     int         rises_at_release;
+    int         lost;
     int         late;
     int         edge_index;
     bit         seen;
     held_mode        = mode;
-    rises_at_release = gate_rises;
+    rises_at_release = clock_rises - edges_done;
     late             = pd && release_phase > HALF_PERIOD;
     edge_count       = 0;
     seen             = 1'b0;
@@ -419,6 +437,7 @@ module misdet_ctrl_tb;
         if (!late) begin
           #release_phase;
           pd = 1'b0;
+          rises_at_release = clock_rises;
           #(HALF_PERIOD - release_phase);
           drive_clock(1'b1);
           #HALF_PERIOD;
@@ -427,18 +446,19 @@ module misdet_ctrl_tb;
           drive_clock(1'b1);
           #(release_phase - HALF_PERIOD);
           pd = 1'b0;
+          rises_at_release = clock_rises;
           #(2 * HALF_PERIOD - release_phase);
         end
         check_outputs();
       end else begin
         decision();
       end
-      if (edge_index == 2)
-        check(gate_rises == rises_at_release, "gate shut until the release is synchronised");
-      if (edge_index == 3)
-        check(gate_rises == rises_at_release + 1, "gate opens on the third edge");
+      lost = dut.sleep ? clock_rises - rises_at_release : rises_at_sleep_fall - rises_at_release;
+      if (lost < 0) lost = 0;
+      if (edge_index - lost == WAKE_EDGES - 1)
+        check(dut.ready && dut.mode_ctrl == held_mode, "kept mode loaded and ready before the first decision");
       if (mode != held_mode || valid || over || under) begin
-        edge_count = edge_index;
+        edge_count = edge_index - lost;
         seen       = 1'b1;
       end
     end
@@ -705,18 +725,20 @@ module misdet_ctrl_tb;
   task automatic random_cases();
     int count;
     int held_mode;
+    int before_mode;
 
     for (int trial = 0; trial < RANDOM_TRIALS; trial++) begin
       set_amplitude(5 + {$random(seed)} % 325);
       repeat ({$random(seed)} % 4) decision();
       if ({$random(seed)} % 8 == 0) begin
-        held_mode = mode;
+        held_mode   = mode;
+        before_mode = mode_before_edge;
         pd = 1'b1;
         repeat ({$random(seed)} % 3) decision();
         #({$random(seed)} % 200 * 1ns);
         pd = 1'b0;
         repeat (WAKE_EDGES - 1) decision();
-        check(mode == held_mode, "random pd keeps the mode");
+        check(mode == held_mode || mode == before_mode, "random pd keeps the mode or the one before it");
       end
       set_amplitude(5 + {$random(seed)} % 325);
       settle(MOVED_LIMIT, count);

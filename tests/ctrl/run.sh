@@ -30,7 +30,7 @@ done
 
 # COMPILE
 if ! iverilog -g2012 -Wall -o "$out/misdet_ctrl_tb.vvp" -s misdet_ctrl_tb \
-    rtl/misdet_ctrl.sv model/misdet_model.sv tests/ctrl/misdet_ctrl_tb.sv > "$out/compile.log" 2>&1; then
+    rtl/misdet_ctrl.sv model/misdet_domain.sv model/misdet_model.sv tests/ctrl/misdet_ctrl_tb.sv > "$out/compile.log" 2>&1; then
   cat "$out/compile.log"
   echo "controller testbench did not compile" >&2
   exit 1

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["rtl/misdet_ctrl.sv", "model/misdet_model.sv", "tests/ctrl/misdet_ctrl_tb.sv"]
+SOURCES = ["rtl/misdet_ctrl.sv", "model/misdet_domain.sv", "model/misdet_model.sv", "tests/ctrl/misdet_ctrl_tb.sv"]
 
 # The model's own slow-corner file, with single names set by each test
 SLOW = ROOT / "tests/cases/model_params_ss_cold.txt"

@@ -10,16 +10,16 @@ The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_
                                             vref_lo   vref_hi
                                                |         |
  rf --Cc--+--M1--MC1--d--[det_mirror]--out--+--[comp_lo]--lo--+
-          |   |                 |           +--[comp_hi]--hi--+--[logic_if]--(misdet_ctrl)
-          Rb  vsrc----RT--------+ (15 uA)                              |   ^
-          |   |                                                 sel[7:0]  therm[6:0], pd
-          |   Mrep x4 (cascoded alike)                                 |
-          +--vb--[mode_ladder: 7 rhigh steps, 8 tap switches]<---------+
-                   ^ g_rep, irep + iladder        ^ iladder (foot)
+          |   |                 |           +--[comp_hi]--hi--+--[logic_if]<--pd, rst_n, clk
+          Rb  vsrc----RT--------+ (15 uA)                          |  |  ^
+          |   |                                           sel[7:0] |  |  | mode[2:0], ready
+          |   Mrep x4 (cascoded alike)                             |  v  |
+          +--vb--[mode_ladder: 7 rhigh steps, 8 tap switches]<-----+ (misdet_ctrl on vdd_ctrl)
+                   ^ g_rep, irep + iladder        ^ iladder (foot)     clk_ctrl, sleep, lo, hi, mode_kept
                   [bias_ref: beta multiplier, start-up, pd, comparator tails, vcas feed]
 ```
 
-M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resistor and a 15 uA standing current, so that mode 7 keeps headroom at fast and hot. A change of vsrc moves g_rep and every ladder tap alike, so the detector does not see it. logic_if decodes the thermometer code into one-hot tap selects, so the ladder holds only its resistors and switches.
+M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resistor and a 15 uA standing current, so that mode 7 keeps headroom at fast and hot. A change of vsrc moves g_rep and every ladder tap alike, so the detector does not see it. logic_if decodes the mode into one-hot tap selects, so the ladder holds only its resistors and switches, and it keeps the mode and switches the controller's supply through power-down.
 
 ## Results
 
@@ -102,18 +102,26 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 | out | out | detector output, 0.2 to 0.85 V inside the window |
 | vref_lo, vref_hi | in | 0.2 V and 0.85 V window thresholds, divider taps of up to 50 kohm |
 | pd | in | power-down, high to sleep |
-| therm0 to therm6 | in | mode as a thermometer code (therm[k] high for k below the mode) |
-| lo, hi | out | output below vref_lo, above vref_hi |
+| rst_n | in | reset, low while the supply comes up; clears the kept mode |
+| clk | in | 4 MHz decision clock |
+| lo, hi | out | output below vref_lo, above vref_hi, to the controller |
+| clk_ctrl, sleep | out | the controller's clock, stopped low in power-down, and its clear |
+| mode_kept[2:0] | out | the mode held through power-down, which the controller loads after a release |
+| mode[2:0], ready | in | the controller's mode, and its mark that the mode may be kept |
+| vdd_ctrl | out | the controller's switched supply |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) drives therm and pd and reads lo and hi. It samples the comparators on the falling edge of the 4 MHz decision clock and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change (lo after a move to a higher mode, hi after a move to a lower one), and otherwise holds for one cycle and reads again 375 ns after the move, so a search from a held mode takes at most seven decisions. It holds the mode across power-down, blanks the comparators for five cycles after a synchronised release, and gates its own clock while pd is high.
+The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) sits on vdd_ctrl, which logic_if switches off in power-down, because the kit's cells leak too much to stay powered (doc/failures/controller-leakage.md). logic_if makes one off signal, pd OR NOT rst_n. The keeper, three low-leakage latches on vdd, follows the controller's mode while the clock is low and ready is high, and closes first when off rises. Then the clock stops in its low phase, the controller's outputs are isolated, sleep rises and the header of vdd_ctrl opens. On release the header closes, sleep falls once vdd_ctrl is up, the controller loads mode_kept and raises ready one cycle later. The tap decode takes the controller's mode while ready is high and off is low, and mode_kept otherwise, so a move reaches the ladder at the rising edge that makes it and the ladder holds the kept mode through power-down.
+
+The controller samples the comparators on the falling edge of the clock and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change (lo after a move to a higher mode, hi after a move to a lower one), and otherwise holds for one cycle and reads again 375 ns after the move, so a search from a held mode takes at most seven decisions. Every register clears in sleep; the first decision comes on the sixth clock edge after sleep falls.
 
 | Controller port | Direction | Function |
 |---|---|---|
-| clk, rst_n | in | 4 MHz decision clock, asynchronous reset (clears the mode) |
-| pd | in | power-down |
+| clk | in | clk_ctrl from logic_if |
+| sleep | in | asynchronous clear, released through a two-flop synchroniser |
 | lo, hi | in | comparator outputs through logic_if |
-| mode[2:0], therm[6:0] | out | mode, and its thermometer code |
+| mode_kept[2:0] | in | the kept mode, loaded on the third edge after sleep falls |
+| mode[2:0], ready | out | mode, and ready from the edge after the load |
 | valid, over, under | out | output inside the window, above it in mode 7, below it in mode 0 |
 
 ## Model
@@ -146,7 +154,7 @@ tests/cases/model_params_tt.txt and model_params_ss_cold.txt are the model bench
 
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
 
 - `make` builds the netlists and the controller for d_cosim, then runs the main job: the loop bench at tt, which prints its figures.
 - `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
@@ -156,6 +164,9 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 - `make plots` redraws the transfer plot and the layout pictures in doc/.
 - `make model-params` regenerates the model's parameter files in tests/cases/ from the model bench at tt and ss_cold.
 - `make model-record` regenerates doc/model_vs_transfer.rst from a run of the model and transfer benches at tt.
+- `make flow` runs the kit's stock OpenROAD flow on the controller in build/flow (flow/run.sh, flow/config.mk), and `make ctrl-spice` writes the routed controller as a subcircuit of the kit's cells for the supply bench; `make signoff` builds it first.
+- `make datasheet-plots` redraws the model's transfer curves of doc/datasheet.rst from a run of the model bench at the three corners.
+- `make noise` runs the output-noise estimate at the three corners (benches/noise.sp in sweeps/records.toml; not in CI).
 
 `make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
@@ -165,13 +176,14 @@ A whole CI run on commit b0e8e54, in a clean clone with an empty HOME and with P
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: det_core, det_mirror, mode_ladder, bias_ref, comp_lo, comp_hi, logic_if |
+| xschem/ | leaf schematics: det_core, det_mirror, mode_ladder, bias_ref, comp_lo, comp_hi, and logic_if with its gate cells |
 | layout/ | Magic scripts of det_core, det_mirror and mode_ladder, and the GDS marker fix |
 | spice/ | the macro netlist over the leaves, with the detector path as a level of its own |
 | rtl/ | the controller and its d_cosim wrapper |
-| model/ | the real-number model and its sweep testbench |
+| flow/ | the controller's OpenROAD flow: configuration, constraints, the run script and the SPICE writer |
+| model/ | the real-number model, its sweep testbench, and the logic model of logic_if's power domain for the testbenches around the model |
 | benches/ | ngspice testbenches, the measurement script of the ramp, wake-up and loop benches, and the model and bist command benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the corner crossings and the settling record, run by `make crossings` and `make settle` and not by CI |
 | tests/ | tests of the measurements and the model, the controller testbench with its listed misses, the planted faults, and test inputs in tests/cases |
-| doc/ | design review table, crossing results, the model against the transfer bench, layout pictures and notes on the design failures met |
+| doc/ | the datasheet, design review table, crossing results, the model against the transfer bench, layout pictures and notes on the design failures met |
