@@ -16,7 +16,7 @@ CTRL_SPICE := build/flow/misdet_ctrl.spice
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl layout check test signoff loop plots crossings settle model-params model-record clean
+.PHONY: all netlist rtl layout check test signoff loop plots crossings settle model-params model-record domain-record clean
 
 all: netlist rtl $(CTRL_SPICE) loop
 
@@ -117,7 +117,7 @@ clean:
 
 # doc/datasheet_transfer_CORNER.png, the model's static transfer at each corner, is generated here from the
 # model bench's model_curves.txt and committed with its generator
-.PHONY: datasheet-plots noise
+.PHONY: datasheet-plots datasheet-rows noise
 
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_JOBS ?= 3
@@ -152,3 +152,12 @@ $(CTRL_SPICE): rtl/misdet_ctrl.sv $(wildcard flow/*)
 	  CELL_SPICE=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
 	  CTRL_SPICE=$@ \
 	  yosys -q -l build/flow/ctrl_spice.log -c flow/ctrl_spice.tcl
+
+# the switched domain's wake (ramp of vdd_ctrl, fall of sleep) and its supply droop at ss_cold and tt,
+# a record that CI does not run
+domain-record: netlist rtl $(CTRL_SPICE)
+	signoff sim sweeps/records.toml domain_active --corner ss_cold,tt --samples 0 --out build/domain-record
+
+# the table of specification rows in doc/datasheet.rst, regenerated from the last `make signoff`
+datasheet-rows: | $(PYTHON)
+	$(PYTHON) doc/datasheet_rows.py build/signoff/misdet/spec/values.csv doc/datasheet.rst

@@ -19,78 +19,70 @@ xcwclk clk 0 cparasitic C=5f
 * rst_n rises 100 ns after e(1), so the first decision comes at e(7). After each release the controller
 * loads the kept mode and decides at the sixth edge after it, e(n); the case's event comes at an offset
 * from that edge, where the decision moves the mode up or down. A pd event lasts until 10 ns after
-* e(n + 2). Events in the low phase after a move keep the new mode and step the kept mode through 1 to
-* 7; events just before the falling edge or in the high phase keep the mode before the move.
+* the next rising edge, or the one after it for an event late in the period, so pd stays high for
+* 160 ns or more. Events in the low phase after a move keep the new mode and step the kept mode
+* through 1 to 7; events just before the falling edge or in the high phase keep the mode before the
+* move.
 * case  first decision and event    event                     search
 *  1  e(7) + 150 ns           pd until e(9) + 10 ns     up
-*  2  e(15) - 2 ns            pd until e(17) + 10 ns    up
-*  3  e(23) + 150 ns          pd until e(25) + 10 ns    up
-*  4  e(31) - 1 ns            pd until e(33) + 10 ns    up
-*  5  e(39) + 175 ns          pd until e(41) + 10 ns    up
-*  6  e(47) - 0.5 ns          pd until e(49) + 10 ns    down
-*  7  e(55) + 160 ns          pd until e(57) + 10 ns    down
-*  8  e(63) + 0 ns            pd until e(65) + 10 ns    down
-*  9  e(71) + 200 ns          pd until e(73) + 10 ns    down
-* 10  e(79) + 0.5 ns          pd until e(81) + 10 ns    up
-* 11  e(87) + 140 ns          pd until e(89) + 10 ns    up
-* 12  e(95) + 1 ns            pd until e(97) + 10 ns    up
-* 13  e(103) + 220 ns         pd until e(105) + 10 ns   up
-* 14  e(111) + 2 ns           pd until e(113) + 10 ns   down
-* 15  e(119) + 135 ns         pd until e(121) + 10 ns   down
-* 16  e(127) + 30 ns          pd until e(129) + 10 ns   up
-* 17  e(135) + 180 ns         pd until e(137) + 10 ns   up
-* 18  e(143) + 60 ns          pd until e(145) + 10 ns   down
-* 19  e(151) + 90 ns          pd until e(153) + 10 ns   down
-* 20  e(159) + 123 ns         pd until e(161) + 10 ns   down
-* 21  e(167) + 124 ns         pd until e(169) + 10 ns   down
-* 22  e(175) + 125 ns         pd until e(177) + 10 ns   down
-* 23  e(183) + 125.5 ns       pd until e(185) + 10 ns   up
-* 24  e(191) + 126 ns         pd until e(193) + 10 ns   down
-* 25  e(199) + 127 ns         pd until e(201) + 10 ns   up
-* 26  e(207) + 0.5 ns         pd pulse of 0.5 ns        up
-* 27  e(213) + 150 ns         pd pulse of 1 ns          down
-* 28  e(219) - 0.5 ns         pd pulse of 2 ns          up
-* 29  e(224) + 126 ns         pd pulse of 5 ns          down
-* 30  e(230) + 40 ns          rst_n pulse of 20 ns      up
-* 31  e(236) + 170 ns         rst_n pulse of 20 ns      down
-* 32  e(242) + 100 ns         pd until e(244) + 10 ns   up
+*  2  e(15) - 2 ns            pd until e(16) + 10 ns    up
+*  3  e(22) + 150 ns          pd until e(24) + 10 ns    up
+*  4  e(30) + 175 ns          pd until e(32) + 10 ns    up
+*  5  e(38) - 0.5 ns          pd until e(39) + 10 ns    down
+*  6  e(45) + 160 ns          pd until e(47) + 10 ns    down
+*  7  e(53) + 0 ns            pd until e(54) + 10 ns    down
+*  8  e(60) + 200 ns          pd until e(62) + 10 ns    down
+*  9  e(68) + 0.5 ns          pd until e(69) + 10 ns    up
+* 10  e(75) + 140 ns          pd until e(77) + 10 ns    up
+* 11  e(83) + 220 ns          pd until e(85) + 10 ns    up
+* 12  e(91) + 2 ns            pd until e(92) + 10 ns    down
+* 13  e(98) + 135 ns          pd until e(100) + 10 ns   down
+* 14  e(106) + 30 ns          pd until e(107) + 10 ns   up
+* 15  e(113) + 180 ns         pd until e(115) + 10 ns   up
+* 16  e(121) + 60 ns          pd until e(122) + 10 ns   down
+* 17  e(128) + 90 ns          pd until e(129) + 10 ns   down
+* 18  e(135) + 123 ns         pd until e(137) + 10 ns   down
+* 19  e(143) + 125 ns         pd until e(145) + 10 ns   down
+* 20  e(151) + 126 ns         pd until e(153) + 10 ns   down
+* 21  e(159) + 127 ns         pd until e(161) + 10 ns   up
+* 22  e(167) + 0.5 ns         pd pulse of 0.5 ns        up
+* 23  e(173) + 150 ns         pd pulse of 1 ns          down
+* 24  e(179) - 0.5 ns         pd pulse of 2 ns          up
+* 25  e(184) + 126 ns         pd pulse of 5 ns          down
+* 26  e(190) + 40 ns          rst_n pulse of 20 ns      up
+* 27  e(196) + 170 ns         rst_n pulse of 20 ns      down
+* 28  e(202) + 100 ns         pd until e(203) + 10 ns   up
 vpd pd_src 0 pwl(0 0
 + {e(7)+150n} 0 {e(7)+151n} {vdd} {e(9)+10n} {vdd} {e(9)+11n} 0
-+ {e(15)-2n} 0 {e(15)-1n} {vdd} {e(17)+10n} {vdd} {e(17)+11n} 0
-+ {e(23)+150n} 0 {e(23)+151n} {vdd} {e(25)+10n} {vdd} {e(25)+11n} 0
-+ {e(31)-1n} 0 {e(31)} {vdd} {e(33)+10n} {vdd} {e(33)+11n} 0
-+ {e(39)+175n} 0 {e(39)+176n} {vdd} {e(41)+10n} {vdd} {e(41)+11n} 0
-+ {e(47)-0.5n} 0 {e(47)+0.5n} {vdd} {e(49)+10n} {vdd} {e(49)+11n} 0
-+ {e(55)+160n} 0 {e(55)+161n} {vdd} {e(57)+10n} {vdd} {e(57)+11n} 0
-+ {e(63)} 0 {e(63)+1n} {vdd} {e(65)+10n} {vdd} {e(65)+11n} 0
-+ {e(71)+200n} 0 {e(71)+201n} {vdd} {e(73)+10n} {vdd} {e(73)+11n} 0
-+ {e(79)+0.5n} 0 {e(79)+1.5n} {vdd} {e(81)+10n} {vdd} {e(81)+11n} 0
-+ {e(87)+140n} 0 {e(87)+141n} {vdd} {e(89)+10n} {vdd} {e(89)+11n} 0
-+ {e(95)+1n} 0 {e(95)+2n} {vdd} {e(97)+10n} {vdd} {e(97)+11n} 0
-+ {e(103)+220n} 0 {e(103)+221n} {vdd} {e(105)+10n} {vdd} {e(105)+11n} 0
-+ {e(111)+2n} 0 {e(111)+3n} {vdd} {e(113)+10n} {vdd} {e(113)+11n} 0
-+ {e(119)+135n} 0 {e(119)+136n} {vdd} {e(121)+10n} {vdd} {e(121)+11n} 0
-+ {e(127)+30n} 0 {e(127)+31n} {vdd} {e(129)+10n} {vdd} {e(129)+11n} 0
-+ {e(135)+180n} 0 {e(135)+181n} {vdd} {e(137)+10n} {vdd} {e(137)+11n} 0
-+ {e(143)+60n} 0 {e(143)+61n} {vdd} {e(145)+10n} {vdd} {e(145)+11n} 0
-+ {e(151)+90n} 0 {e(151)+91n} {vdd} {e(153)+10n} {vdd} {e(153)+11n} 0
-+ {e(159)+123n} 0 {e(159)+124n} {vdd} {e(161)+10n} {vdd} {e(161)+11n} 0
-+ {e(167)+124n} 0 {e(167)+125n} {vdd} {e(169)+10n} {vdd} {e(169)+11n} 0
-+ {e(175)+125n} 0 {e(175)+126n} {vdd} {e(177)+10n} {vdd} {e(177)+11n} 0
-+ {e(183)+125.5n} 0 {e(183)+126.5n} {vdd} {e(185)+10n} {vdd} {e(185)+11n} 0
-+ {e(191)+126n} 0 {e(191)+127n} {vdd} {e(193)+10n} {vdd} {e(193)+11n} 0
-+ {e(199)+127n} 0 {e(199)+128n} {vdd} {e(201)+10n} {vdd} {e(201)+11n} 0
-+ {e(207)+0.5n} 0 {e(207)+0.666667n} {vdd} {e(207)+1n} {vdd} {e(207)+1.16667n} 0
-+ {e(213)+150n} 0 {e(213)+150.2n} {vdd} {e(213)+151n} {vdd} {e(213)+151.2n} 0
-+ {e(219)-0.5n} 0 {e(219)-0.3n} {vdd} {e(219)+1.5n} {vdd} {e(219)+1.7n} 0
-+ {e(224)+126n} 0 {e(224)+126.2n} {vdd} {e(224)+131n} {vdd} {e(224)+131.2n} 0
-+ {e(242)+100n} 0 {e(242)+101n} {vdd} {e(244)+10n} {vdd} {e(244)+11n} 0
-)
++ {e(15)-2n} 0 {e(15)-1n} {vdd} {e(16)+10n} {vdd} {e(16)+11n} 0
++ {e(22)+150n} 0 {e(22)+151n} {vdd} {e(24)+10n} {vdd} {e(24)+11n} 0
++ {e(30)+175n} 0 {e(30)+176n} {vdd} {e(32)+10n} {vdd} {e(32)+11n} 0
++ {e(38)-0.5n} 0 {e(38)+0.5n} {vdd} {e(39)+10n} {vdd} {e(39)+11n} 0
++ {e(45)+160n} 0 {e(45)+161n} {vdd} {e(47)+10n} {vdd} {e(47)+11n} 0
++ {e(53)} 0 {e(53)+1n} {vdd} {e(54)+10n} {vdd} {e(54)+11n} 0
++ {e(60)+200n} 0 {e(60)+201n} {vdd} {e(62)+10n} {vdd} {e(62)+11n} 0
++ {e(68)+0.5n} 0 {e(68)+1.5n} {vdd} {e(69)+10n} {vdd} {e(69)+11n} 0
++ {e(75)+140n} 0 {e(75)+141n} {vdd} {e(77)+10n} {vdd} {e(77)+11n} 0
++ {e(83)+220n} 0 {e(83)+221n} {vdd} {e(85)+10n} {vdd} {e(85)+11n} 0
++ {e(91)+2n} 0 {e(91)+3n} {vdd} {e(92)+10n} {vdd} {e(92)+11n} 0
++ {e(98)+135n} 0 {e(98)+136n} {vdd} {e(100)+10n} {vdd} {e(100)+11n} 0
++ {e(106)+30n} 0 {e(106)+31n} {vdd} {e(107)+10n} {vdd} {e(107)+11n} 0
++ {e(113)+180n} 0 {e(113)+181n} {vdd} {e(115)+10n} {vdd} {e(115)+11n} 0
++ {e(121)+60n} 0 {e(121)+61n} {vdd} {e(122)+10n} {vdd} {e(122)+11n} 0
++ {e(128)+90n} 0 {e(128)+91n} {vdd} {e(129)+10n} {vdd} {e(129)+11n} 0
++ {e(135)+123n} 0 {e(135)+124n} {vdd} {e(137)+10n} {vdd} {e(137)+11n} 0
++ {e(143)+125n} 0 {e(143)+126n} {vdd} {e(145)+10n} {vdd} {e(145)+11n} 0
++ {e(151)+126n} 0 {e(151)+127n} {vdd} {e(153)+10n} {vdd} {e(153)+11n} 0
++ {e(159)+127n} 0 {e(159)+128n} {vdd} {e(161)+10n} {vdd} {e(161)+11n} 0
++ {e(167)+0.5n} 0 {e(167)+0.666667n} {vdd} {e(167)+1n} {vdd} {e(167)+1.16667n} 0
++ {e(173)+150n} 0 {e(173)+150.2n} {vdd} {e(173)+151n} {vdd} {e(173)+151.2n} 0
++ {e(179)-0.5n} 0 {e(179)-0.3n} {vdd} {e(179)+1.5n} {vdd} {e(179)+1.7n} 0
++ {e(184)+126n} 0 {e(184)+126.2n} {vdd} {e(184)+131n} {vdd} {e(184)+131.2n} 0
++ {e(202)+100n} 0 {e(202)+101n} {vdd} {e(203)+10n} {vdd} {e(203)+11n} 0)
 rpd pd_src pd 1k
 vrst rst_src 0 pwl(0 0 {e(1)+100n} 0 {e(1)+102n} {vdd}
-+ {e(230)+40n} {vdd} {e(230)+41n} 0 {e(230)+60n} 0 {e(230)+61n} {vdd}
-+ {e(236)+170n} {vdd} {e(236)+171n} 0 {e(236)+190n} 0 {e(236)+191n} {vdd}
-)
++ {e(190)+40n} {vdd} {e(190)+41n} 0 {e(190)+60n} 0 {e(190)+61n} {vdd}
++ {e(196)+170n} {vdd} {e(196)+171n} 0 {e(196)+190n} 0 {e(196)+191n} {vdd})
 rrst rst_src rst_n 1k
 
 * SEARCH DIRECTION
@@ -98,21 +90,18 @@ rrst rst_src rst_n 1k
 * below every window. Each change comes in the low phase two periods ahead of the case's first
 * decision, after the case before it has ended.
 vup up_src 0 pwl(0 {vdd}
-+ {e(45)+200n} {vdd} {e(45)+201n} 0
-+ {e(77)+200n} 0 {e(77)+201n} {vdd}
-+ {e(109)+200n} {vdd} {e(109)+201n} 0
-+ {e(125)+200n} 0 {e(125)+201n} {vdd}
-+ {e(141)+200n} {vdd} {e(141)+201n} 0
-+ {e(181)+200n} 0 {e(181)+201n} {vdd}
-+ {e(189)+200n} {vdd} {e(189)+201n} 0
-+ {e(197)+200n} 0 {e(197)+201n} {vdd}
-+ {e(211)+200n} {vdd} {e(211)+201n} 0
-+ {e(217)+200n} 0 {e(217)+201n} {vdd}
-+ {e(222)+200n} {vdd} {e(222)+201n} 0
-+ {e(228)+200n} 0 {e(228)+201n} {vdd}
-+ {e(234)+200n} {vdd} {e(234)+201n} 0
-+ {e(240)+200n} 0 {e(240)+201n} {vdd}
-)
++ {e(36)+200n} {vdd} {e(36)+201n} 0
++ {e(66)+200n} 0 {e(66)+201n} {vdd}
++ {e(89)+200n} {vdd} {e(89)+201n} 0
++ {e(104)+200n} 0 {e(104)+201n} {vdd}
++ {e(119)+200n} {vdd} {e(119)+201n} 0
++ {e(157)+200n} 0 {e(157)+201n} {vdd}
++ {e(171)+200n} {vdd} {e(171)+201n} 0
++ {e(177)+200n} 0 {e(177)+201n} {vdd}
++ {e(182)+200n} {vdd} {e(182)+201n} 0
++ {e(188)+200n} 0 {e(188)+201n} {vdd}
++ {e(194)+200n} {vdd} {e(194)+201n} 0
++ {e(200)+200n} 0 {e(200)+201n} {vdd})
 rup up_src hi_ctrl 1k
 bdown down_src 0 v = {vdd} - v(up_src)
 rdown down_src lo_ctrl 1k
@@ -174,7 +163,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(rst_n) v(mode2) v(mode1) v(mode0) v(ready) v(mode_kept2) v(mode_kept1) v(mode_kept0)
 + v(xdut.xlogic.en) v(clk_ctrl) v(sleep) v(vdd_ctrl) v(vdd)
-tran 100p 62601n 0 2n
+tran 100p 52351n 0 2n
 wrdata keeper.txt v(clk) v(pd) v(rst_n) v(mode2) v(mode1) v(mode0) v(ready) v(mode_kept2) v(mode_kept1)
 + v(mode_kept0) v(xdut.xlogic.en) v(clk_ctrl) v(sleep) v(vdd_ctrl) v(vdd)
 .endc

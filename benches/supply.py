@@ -112,7 +112,11 @@ def domain_run(folder, header, netlist, kept, active):
 
 # COMMAND
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--domain-active"]):
+        print(f"supply: unknown arguments {argv}", file=sys.stderr)
+        return 1
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -122,7 +126,12 @@ def main():
         print(f"supply: {error} is not set", file=sys.stderr)
         return 1
     try:
-        if corner == "tt":
+        if argv:
+            # the switched domain's wake and active run alone, at any corner: a record, not a row
+            name, domain = domain_run(folder, header, netlist, 0, True)
+            for key, value in domain.items():
+                print(f"{key} = {value:.6g}")
+        elif corner == "tt":
             name, path = path_run(folder, header, netlist, **ACTIVE)
             name, domain = domain_run(folder, header, netlist, 0, True)
             for key, value in list(path.items())[:2] + list(domain.items()):

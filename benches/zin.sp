@@ -24,6 +24,9 @@ xdut rf out vref_lo vref_hi pd rst_n clk lo hi clk_ctrl sleep mode0 mode1 mode2 
 clo lo 0 3f
 chi hi 0 3f
 
+* KLU: with logic_if in the macro, Sparse 1.3 factored this matrix for minutes at ss_cold.
+.options klu
+
 .control
 set num_threads=1
 ac lin 41 2e9 6e9

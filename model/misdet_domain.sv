@@ -7,7 +7,7 @@
 // circuit waits for vdd_ctrl. mode is the mode that the taps see.
 module misdet_domain #(
   parameter time OFF_DELAY   = 10ns,    // the circuit: about 12 ns at tt, 50 ns at ss_cold
-  parameter time SLEEP_DELAY = 100ns    // the circuit: 68 ns at tt, 102 ns at ss_cold
+  parameter time SLEEP_DELAY = 100ns    // the circuit: 63 ns at tt, 94 ns at ss_cold
 ) (
   input  logic       clk,
   input  logic       rst_n,

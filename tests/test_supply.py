@@ -48,4 +48,8 @@ def test_power_down_needs_every_kept_mode_on_both_sides():
 def test_main_fails_without_the_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
-    assert supply.main() == 1
+    assert supply.main([]) == 1
+
+
+def test_main_fails_on_an_unknown_argument():
+    assert supply.main(["--everything"]) == 1

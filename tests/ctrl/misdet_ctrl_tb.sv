@@ -7,7 +7,7 @@ module misdet_ctrl_tb;
   localparam int  FRESH_LIMIT     = 7;       // from a held mode: a miss, then three moves that each may wait once
   localparam int  MOVED_LIMIT     = 11;      // a move during a search costs four more at most
   localparam int  WAKE_EDGES      = 6;       // five blanked from the release, synchroniser included, one decision
-  localparam time SLEEP_DELAY     = 100ns;   // logic_if holds sleep until vdd_ctrl is up (68 to 102 ns)
+  localparam time SLEEP_DELAY     = 100ns;   // logic_if holds sleep until vdd_ctrl is up (63 to 94 ns)
   localparam int  MESSAGE_LIMIT   = 40;
   localparam int  ABOVE           = 8;       // set index for an amplitude above every window
   localparam int  BELOW           = -1;      // set index for an amplitude below every window
