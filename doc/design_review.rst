@@ -58,7 +58,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, power-down. The controller's flops leak tens of nA, so 100 nA is met only by leaving the logic out.
      - medium
      - The supply row counts every supply once the flow exists.
-     - supply, with the routed controller as the kit's cells on vdd_ctrl (see DR15 and DR22): @@PD
+     - supply, with the routed controller as the kit's cells on vdd_ctrl (see DR15 and DR22): 48.0 nA at ff_hot, the greater analog case with mode 0 kept (15.3 nA with no carrier) and the switched domain with vdd_ctrl started at 0 V and the clock running (32.8 nA, mostly logic_if's gates).
    * - DR10
      - CI time near 140 CPU minutes.
      - medium
@@ -78,7 +78,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, power-down. Some 16 flops of the controller leak 160 nA to 1.6 uA, above the whole limit.
      - high
      - Held. A scratch run of the kit's sg13g2_dfrbp_1 at ff_hot gave 26 nA for one flop (mean of two states), so the controller's flops would draw about 500 nA. The controller's supply is switched off in power-down and the mode kept in low-leakage latches on vdd (the amended plan's power domain).
-     - The controller runs on vdd_ctrl, which logic_if switches off in power-down through a thick-oxide header, and the mode is kept in three latches of logic_if on vdd. supply, with the routed controller as the kit's cells: @@PD
+     - The controller runs on vdd_ctrl, which logic_if switches off in power-down through a thick-oxide header, and the mode is kept in three latches of logic_if on vdd. supply, with the routed controller as the kit's cells: 48.0 nA at ff_hot, the greater analog case with mode 0 kept (15.3 nA with no carrier) and the switched domain with vdd_ctrl started at 0 V and the clock running (32.8 nA, mostly logic_if's gates).
    * - S2
      - ff_hot, mode 7. A 2 uA window top needs IB0 near 30 nA, which the 0.13 um nMOS reaches near Vgs = 0, so the ladder's sink has no headroom.
      - high
@@ -88,7 +88,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - A decision clock left running in power-down switches more charge than 100 nA pays for.
      - medium
      - Held. A scratch run of the kit's sg13g2_slgcp_1 with a running 4 MHz clock drew 70 nA at ff_hot. The clock stops at the macro's edge, in logic_if, and the controller has no clock gate of its own.
-     - logic_if stops the clock at the macro's edge: clk enters it through a NAND with off, so in power-down nothing on vdd toggles with it, and the controller's own clock gate is gone. supply runs power-down with the 4 MHz clock running (@@PD).
+     - logic_if stops the clock at the macro's edge: clk enters it through a NAND with off, so in power-down nothing on vdd toggles with it, and the controller's own clock gate is gone. supply runs power-down with the 4 MHz clock running (48.0 nA at ff_hot).
    * - S4
      - ss_cold, search after a wake into 150 mV, moves 0, 4. The gate bias settles through Rb, the tap switch, the ladder and the replica diode, so 125 ns after a move the output is still several times its final value. Valid rises on mode 4 while the output falls through the window and drops at the next decision, and the search misses the bench's timeline. DR8 budgeted only the output pole.
      - high
@@ -98,7 +98,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Every corner, every pd rising edge. The keeper can take 000 or a mix of two modes before it closes, and the ladder wakes in mode 0.
      - high
      - Keeper closed before its data can change, data ahead of the isolation, enable open only while the clock is low.
-     - keeper (logic_if on transistors, the macro as its load, the controller under d_cosim with bridges of 0.1 ns, no carrier): 33 events, among them pd edges from 2 ns before to 2 ns after both clock edges and across the period, kept modes 1 to 7, pulses of 0.5 to 5 ns, two rst_n pulses and a power-up; keep_errors 0 at every corner (project row keeper_holds). Three faults of the first cut showed on the way (doc/failures/keeper-enable-race.md). loop, release_hold: the first decision after a power-down held at 250 mV is valid at every corner, with the mode loaded from the keeper.
+     - keeper (logic_if on transistors, the macro as its load, the controller under d_cosim with bridges of 0.1 ns, no carrier): 29 events, among them pd edges from 2 ns before to 2 ns after both clock edges and across the period, kept modes 1 to 7, pulses of 0.5 to 5 ns, two rst_n pulses and a power-up; keep_errors 0 at every corner (project row keeper_holds). Three faults of the first cut showed on the way (doc/failures/keeper-enable-race.md). loop, release_hold: the first decision after a power-down held at 250 mV is valid at every corner, with the mode loaded from the keeper.
    * - DR14
      - Every bench that sets a mode. misdet keeps therm as input pins while logic_if would drive the same nets.
      - medium
@@ -108,12 +108,12 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ff_hot, power-down with the clock running. The bench's own drivers and a half-collapsed vdd_ctrl distort pd_na.
      - high
      - Bench drivers on their own supply, power-down run of its own with vdd_ctrl started at 0 V.
-     - supply: the drivers run from a source of their own; the switched domain is a run of its own with vdd_ctrl started at 0 V and the clock running, and the analog path with logic_if runs apart. @@PDPARTS
+     - supply: the drivers run from a source of their own; the switched domain is a run of its own with vdd_ctrl started at 0 V and the clock running, and the analog path with logic_if runs apart. It prints each part: at ff_hot the analog path 15.3 nA (mode 0 kept) and 16.1 nA (mode 7) with no carrier, 7.1 nA with 400 mV; the switched domain 32.8 nA and 31.1 nA, of which the header carries 0.31 nA, with vdd_ctrl at 0.15 mV after 1 us; pd_na 48.0 nA.
    * - DR16
      - CI time on a machine of 2 cores. The benches of the first landing took 132 CPU minutes, and the power domain delays the first decision after a release.
      - high
      - Blanking counted from the release, one loop sequence of about 5 us, shorter ramps and tails, coarser steps where the figure moves by less than 1 mV.
-     - The controller loads the kept mode on the third edge after sleep falls and decides on the sixth; sleep falls 68 ns (tt) to 102 ns (ss_cold) after the release, so the first decision comes on the sixth or seventh edge after pd falls. loop: one 7.25 us sequence, with KLU, which cut the factoring at ss_cold from 258 s to 6 s a microsecond. @@CI
+     - The controller loads the kept mode on the third edge after sleep falls and decides on the sixth; sleep falls 63 ns (tt) to 94 ns (ss_cold) after the release, so the first decision comes on the sixth or seventh edge after pd falls. loop: one 7.25 us sequence, with KLU, which cut the factoring at ss_cold from 258 s to 6 s a microsecond. CI on commit ffb7176: 93.1 CPU minutes and 19.0 minutes on 8 cores.
    * - DR17
      - ss_cold. A short pd pulse, an rst_n pulse with pd low, or a power-up with pd low leaves the controller and the keeper disagreeing.
      - medium
@@ -123,7 +123,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Every corner, every mode move. Taps decoded from a keeper that is open only while the clock is low reach the ladder at the falling edge, the edge that samples the comparators, so every first reading after a move comes from the old mode.
      - high
      - The tap decode takes the controller's live mode while ready is high and off is low, and the kept mode otherwise.
-     - logic_if takes the taps from the controller's mode while ready is high and late off is low, and from mode_kept otherwise. loop prints the delay from a mode change to its tap select: @@TAP
+     - logic_if takes the taps from the controller's mode while ready is high and late off is low, and from mode_kept otherwise. loop prints the delay from a mode change to its tap select: 3.5 ns at tt, 4.7 ns at ss_cold, 2.8 ns at ff_hot, so a move reaches the ladder at the rising edge that makes it. loop meets release_hold, function and settle at every corner.
    * - DR19
      - ss_cold, a move from mode 0 to 7 at 275 mV. The transistors still read hi 118 ns after the move, because the gate bias settles through the tap switch, the ladder and Rb; a model with only the output pole reads valid there.
      - high
@@ -138,17 +138,17 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - Every corner, a pd edge in the high phase after a move. The keeper's enable can close after the mode has started to change in silicon, though not under d_cosim's 1 ns bridges.
      - high
      - clk_ctrl rises only after the keeper's enable has fallen; the keeper bench runs the bridges at 0.1 ns.
-     - keeper, project row keeper_closing (0.05 ns or more): the least time from the keeper's enable falling to a mode change at its input, over every move, @@CLOSE
+     - keeper, project row keeper_closing (0.05 ns or more): the least time from the keeper's enable falling to a mode change at its input, over every move, 2.74 ns at tt, 3.36 ns at ss_cold, 2.48 ns at ff_hot; keep_errors 0.
    * - DR22
      - CI time. The routed controller in the supply bench's carrier transient, and the model's carrier runs in every mismatch sample, take CI past 120 CPU minutes.
      - medium
      - The switched domain runs in a transient of its own with no carrier; the model's carrier runs are made at the corners only.
-     - supply runs the switched domain (logic_if and the routed controller, 1,770 transistors) in transients of its own with no carrier, 1 us in power-down at ff_hot and 1.7 us active at tt, and the analog path with logic_if apart. @@SUPPLYCPU
+     - supply runs the switched domain (logic_if and the routed controller, 1,770 transistors) in transients of its own with no carrier, 1 us in power-down at ff_hot and 1.7 us active at tt, and the analog path with logic_if apart. The supply bench runs only the parts that its rows need at each corner (active at tt, power-down at ff_hot).
    * - DR23
      - ff_hot, power-down. With no carrier the analog blocks draw 23.7 nA, with 400 mV on rf 14.8 nA, because the carrier pumps charge back into vdd.
      - medium
      - pd_na counts the greater of the two cases.
-     - supply at ff_hot: the analog path draws @@PATHNA; the greater case counts.
+     - supply at ff_hot: the analog path draws 15.3 nA with no carrier and 7.1 nA with 400 mV on rf with mode 0 kept, 16.1 and 7.1 nA with mode 7; the greater case counts.
    * - DR24
      - A fresh machine whose first python3 is the distribution's. pip refuses to install pytest there, and the layout tests need the klayout module of $PYTHON_EXE.
      - low

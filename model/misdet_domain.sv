@@ -6,7 +6,7 @@
 // for a fixed time, and sleep falls a fixed time after late off, where the
 // circuit waits for vdd_ctrl. mode is the mode that the taps see.
 module misdet_domain #(
-  parameter time OFF_DELAY   = 10ns,    // the circuit: about 12 ns at tt, 50 ns at ss_cold
+  parameter time OFF_DELAY   = 10ns,    // the circuit: sleep 11 to 26 ns after pd
   parameter time SLEEP_DELAY = 100ns    // the circuit: 63 ns at tt, 94 ns at ss_cold
 ) (
   input  logic       clk,

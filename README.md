@@ -2,7 +2,7 @@
 
 misdet is an RF amplitude-detector hard macro on IHP SG13G2 for built-in self-test of a 2.4/5.8 GHz transceiver. It turns the carrier amplitude at a probed node into a DC voltage between 0.2 and 0.85 V. An sg13_lv nMOS in weak inversion, AC-coupled to the node, rectifies the carrier, and its mean current is mirrored into a grounded rppd load. Eight bias steps of the detector's gate move its output window over eight overlapping amplitude ranges from 25 to 250 mV. Two comparators tell a small controller whether the output lies inside the window, and the controller steps the mode until it does. The technique follows "Millimeter-Wave BiST and BiSC using a High-Definition Sub-Ranged Detector" (section II.B).
 
-The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_ladder) are drawn, each by a short Magic script over the kit's device generators, and every bench simulates their extracted netlists. The reference, the comparators and the logic buffers are still schematics, simulated with junction areas from the kit's models and estimated wire loads between blocks. A timed real-number model of the macro (model/misdet_model.sv) takes its parameters from block runs of the same circuits at each corner and mismatch sample, and carries the eight windows that the specification judges at every corner.
+The detector core (det_core), its mirror (det_mirror) and the mode ladder (mode_ladder) are drawn, each by a short Magic script over the kit's device generators, and every bench simulates their extracted netlists. The reference, the comparators and logic_if (the power domain, the mode keeper and the tap decode) are schematics, simulated with junction areas from the kit's models and estimated wire loads between blocks. The controller is synthesised and routed by the kit's OpenROAD flow and runs on a supply of its own that logic_if switches off in power-down. doc/datasheet.rst is the datasheet. A timed real-number model of the macro (model/misdet_model.sv) takes its parameters from block runs of the same circuits at each corner and mismatch sample, and carries the eight windows that the specification judges at every corner.
 
 ## Block diagram
 
@@ -23,13 +23,13 @@ M1 and its replica share a source node vsrc held near 0.19 V by a 10 kohm resist
 
 ## Results
 
-Figures from `signoff run signoff/misdet.toml` in CI on commit b0e8e54 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout`. The model's rows come from the model bench, which takes its parameters from those same circuits in the same run. The controller's flow and power domain are not built yet, and their rows are listed in signoff/pending.
+Figures from `signoff run signoff/misdet.toml` in CI on commit ffb7176 (its spec/table.md and values.csv). In every bench det_core, det_mirror and mode_ladder are the netlists extracted from their layout (capacitance only), and bias_ref, comp_lo, comp_hi and logic_if are schematics with estimated wire loads. The controller runs as its RTL under d_cosim, and in the supply bench as its routed netlist of the kit's cells on vdd_ctrl. The same values come from `signoff sim signoff/misdet.toml BENCH --corner CORNER` after `make netlist rtl layout ctrl-spice`. The model's rows come from the model bench, which takes its parameters from those same circuits in the same run. doc/datasheet.rst gathers them with the operation of the macro.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Chord slope, mode 3, 4 GHz | 6 V/V or more | 8.67 V/V | 10.61 V/V | 6.96 V/V | slope |
 | Chord slope, 8 mismatch samples at tt | 6 V/V or more | 8.60 V/V least | | | slope |
-| Input impedance, 2 to 6 GHz | 800 ohm or more | 1105 ohm | 1100 ohm | 1109 ohm | zin |
+| Input impedance, 2 to 6 GHz | 800 ohm or more | 1105 ohm | 1100 ohm | 1108 ohm | zin |
 | Input capacitance | 30 fF or less | 24.7 fF | 24.6 fF | 25.3 fF | zin |
 | Wake-up, modes 3 and 7 | 1000 ns or less | 348 ns | 554 ns | 215 ns | wake |
 | Decisions after a 250 mV step | 8 or fewer | 4 | 5 | 3 | loop |
@@ -37,8 +37,8 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit b0e8e54 (its spec
 | Least overlap of adjacent modes | 10 mV or more | 51.3 mV | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0.1 mV | | | transfer |
 | Highest amplitude covered | 250 mV or more | 301.1 mV | | | transfer |
-| Active power | 100 uW or less | 38.5 uW | | | supply |
-| Power-down current, 400 mV on rf | 100 nA or less | | | 14.8 nA | supply |
+| Active power, every supply | 100 uW or less | 42.9 uW | | | supply |
+| Power-down current, every supply, clock running | 100 nA or less | | | 48.0 nA | supply |
 | Reference start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | start |
 | Phase margin of the ladder sink's loop | 45 deg or more | 84.3 deg | 79.2 deg | 84.1 deg | stab |
 | Model against transistors, mode 3 mid-window | 30 mV or less | 3.6 mV | 1.0 mV | 1.3 mV | model |
@@ -48,18 +48,22 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit b0e8e54 (its spec
 | Overlap, 8 mismatch samples at tt (model) | 10 mV or more | 38.9 mV least | | | model |
 | Lowest amplitude, 8 samples at tt (model) | 25 mV or less | 0 mV in every sample | | | model |
 | Highest amplitude, 8 samples at tt (model) | 250 mV or more | 271.7 mV least | | | model |
-| Controller testbench failures, checks, unknown outputs after reset | 0, 20 or more, 0 | 0, 101364, 0 | | | ctrl |
+| Controller testbench failures, checks, unknown outputs after reset | 0, 20 or more, 0 | 0, 101260, 0 | | | ctrl |
+| Worst setup and hold slack of the routed controller, slow and fast, 5% derate | 0 ns or more | 8.864 ns, 0.129 ns | | | flow |
+| Detailed-route DRC markers and antenna violations | 0 | 0 | | | flow |
 
-The controller's testbench runs once, on the model's tt and ss_cold parameters. Beside its failures it prints 12 listed misses at ss_cold, cases within 0.5 mV of a window edge (doc/failures/controller-near-edge-reading.md).
+The controller's testbench runs once, on the model's tt and ss_cold parameters, around the controller inside a logic model of logic_if's power domain (model/misdet_domain.sv). Beside its failures it prints 12 listed misses at ss_cold, cases within 0.5 mV of a window edge (doc/failures/controller-near-edge-reading.md). The flow's rows sit at one corner in the table because the flow times its own slow and fast Liberty corners.
 
-Stretch rows: the chord slope reaches 8.67 V/V at tt against 12 V/V, unmet. Two model detectors predict a 12 dB test amplifier's gain within 0.11 dB at tt, 0.17 dB at ss_cold and 0.11 dB at ff_hot against 0.5 dB (bist), met.
+The power-down current is the greater of two analog runs at ff_hot, the detector path with no carrier (15.3 nA with mode 0 kept, 16.1 nA with mode 7) and with 400 mV on rf (7.1 nA), plus the switched domain run apart: logic_if and the routed controller with vdd_ctrl started at 0 V and the 4 MHz clock running, 32.8 nA with mode 0 kept, of which the header carries 0.31 nA. The worst sum is 48.0 nA, with mode 0 kept. Active power is the detector path in mode 3 at 155 mV (38.6 uW) and the switched domain running (4.3 uW) at tt.
+
+Stretch rows: the chord slope reaches 8.67 V/V at tt against 12 V/V, unmet; one recorded attempt with Cc doubled reached 9.31 V/V (doc/failures/slope-stretch.md). Two model detectors predict a 12 dB test amplifier's gain within 0.11 dB at tt, 0.17 dB at ss_cold and 0.11 dB at ff_hot against 0.5 dB (bist), met.
 
 The project's own rows hold the plan's budgets where a block's behaviour decides a specification row.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Mode 0 output, no carrier | 0.22 V or more | 0.346 V | 0.260 V | 0.474 V | v0 |
-| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.228 V | | | v0 |
+| Mode 0 output, mean less 3 sigma of 8 samples | 0.22 V or more | 0.288 V | | | v0 |
 | Ladder foot in mode 0 | 0.1 V or more | 0.325 V | 0.401 V | 0.262 V | v0 |
 | Mean ladder step, 8 samples | 18 to 30 mV | 19.1 to 25.2 mV | | | v0 |
 | comp_lo trip point, 8 samples | 185 to 215 mV | 196.0 to 206.4 mV | | | comp |
@@ -68,6 +72,9 @@ The project's own rows hold the plan's budgets where a block's behaviour decides
 | Peak inversion coefficient of M1 | 0.3 or less | 0.105 | 0.171 | 0.068 | slope |
 | First decision after a held power-down is valid | 1 | 1 | 1 | 1 | loop |
 | Model against transistors, top of mode 7's window | 30 mV or less | 12.9 mV | 22.6 mV | 9.4 mV | model |
+| Keeper: events after which the kept or loaded mode is wrong (29 events) | 0 | 0 | 0 | 0 | keeper |
+| Keeper: rst_n pulses and power-up not ending in mode 0 | 0 | 0 | 0 | 0 | keeper |
+| Keeper's enable falling to the next mode change at its input | 0.05 ns or more | 2.74 ns | 3.36 ns | 2.48 ns | keeper |
 
 Each drawn block has a configuration of its own (kind analog), with DRC, LVS and one row on the extracted block alone.
 
@@ -154,7 +161,7 @@ tests/cases/model_params_tt.txt and model_params_ss_cold.txt are the model bench
 
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. Until the open items are built, `signoff run signoff/misdet.toml` ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending lists what is not met, which is now only the stretch row of the slope.
 
 - `make` builds the netlists and the controller for d_cosim, then runs the main job: the loop bench at tt, which prints its figures.
 - `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
@@ -170,7 +177,7 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 
 `make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit b0e8e54, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 49.4 CPU minutes and 11.4 minutes on 8 cores, with the model bench at three corners and 8 samples, its planted fault at three corners and the bist bench. CI on commit 4a774aa, with the machine's own PATH and an empty HOME, took 55.6 CPU minutes and 13 minutes and gave the same values. One model run at tt, with its two carrier runs, took 1.5 CPU minutes (`signoff sim signoff/misdet.toml model --corner tt --samples 0`). The earlier CI run on commit b824167, without the model, took 76.1 CPU minutes and 16 minutes on 8 cores, so this machine ran faster for the later run. On two cores (the same CI under `taskset -c 0,1`, same commit) it took 60.9 CPU minutes and 31 minutes, within the 120 minutes CI gets there: eight simultaneous runs on this machine each take about a quarter longer than two do. The longest benches (CPU minutes from the run folders of the 8-core run, with the 2-core run in parentheses) are the loop (33.4, 25.7 over three corners), the slope (15.7, 12.7 over eleven runs with the mismatch samples), the wake (9.8, 7.7), the transfer (7.4, 5.4, at tt only) and the supply (5.1, 3.6). Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop sets xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit ffb7176, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 93.1 CPU minutes and 19.0 minutes on 8 cores, with the OpenROAD flow built once by make and once by the flow bench, the three planted faults of misdet.toml at three corners and the configurations of the three drawn blocks. The benches that hold logic_if on transistors are the longest: the loop (about 9.5 CPU minutes a corner), the keeper (5 to 8 a corner) and the supply (about 6 at each of its two corners, with the 1,770 transistors of the routed controller in the switched domain's runs). They set KLU, because Sparse 1.3 spent most of their time factoring the matrix (258 s of 357 over the first microsecond of the loop at ss_cold, where KLU took 6 s), and the zin bench at ss_cold did not finish in its time-out without it. The slope, wake and transfer benches leave logic_if out and drive the tap selects through 1 kohm, because logic_if on transistors tripled their CPU time (see the review table, DR14). An earlier CI run on two cores (commit b824167, under `taskset -c 0,1`) took about a fifth fewer CPU minutes than the same run on eight, since eight simultaneous runs each take about a quarter longer. Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop and keeper set xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
