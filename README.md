@@ -177,7 +177,7 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 
 `make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit ffb7176, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 93.1 CPU minutes and 19.0 minutes on 8 cores (the same CI on commit 21f1eaf, which changed only documents, took 102.9 CPU minutes and 21.0 minutes and gave the same values), with the OpenROAD flow built once by make and once by the flow bench, the three planted faults of misdet.toml at three corners and the configurations of the three drawn blocks. The benches that hold logic_if on transistors are the longest: the loop (about 9.5 CPU minutes a corner), the keeper (5 to 8 a corner) and the supply (about 6 at each of its two corners, with the 1,770 transistors of the routed controller in the switched domain's runs). They set KLU, because Sparse 1.3 spent most of their time factoring the matrix (258 s of 357 over the first microsecond of the loop at ss_cold, where KLU took 6 s), and the zin bench at ss_cold did not finish in its time-out without it. The slope, wake and transfer benches leave logic_if out and drive the tap selects through 1 kohm, because logic_if on transistors tripled their CPU time (see the review table, DR14). An earlier CI run on two cores (commit b824167, under `taskset -c 0,1`) took about a fifth fewer CPU minutes than the same run on eight, since eight simultaneous runs each take about a quarter longer. Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop and keeper set xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run on commit ffb7176, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 93.1 CPU minutes and 19.0 minutes on 8 cores (the same CI on commit 21f1eaf, which changed only documents, took 102.9 CPU minutes and 21.0 minutes, and on e462f34 with ../shared beside the clone, so that the lock was compared, 117.4 CPU minutes and 23.0 minutes, with the same values; the spread of one code's runs on this machine leaves little room under the 120 CPU minutes, and the keeper and loop benches are the first to shorten), with the OpenROAD flow built once by make and once by the flow bench, the three planted faults of misdet.toml at three corners and the configurations of the three drawn blocks. The benches that hold logic_if on transistors are the longest: the loop (about 9.5 CPU minutes a corner), the keeper (5 to 8 a corner) and the supply (about 6 at each of its two corners, with the 1,770 transistors of the routed controller in the switched domain's runs). They set KLU, because Sparse 1.3 spent most of their time factoring the matrix (258 s of 357 over the first microsecond of the loop at ss_cold, where KLU took 6 s), and the zin bench at ss_cold did not finish in its time-out without it. The slope, wake and transfer benches leave logic_if out and drive the tap selects through 1 kohm, because logic_if on transistors tripled their CPU time (see the review table, DR14). An earlier CI run on two cores (commit b824167, under `taskset -c 0,1`) took about a fifth fewer CPU minutes than the same run on eight, since eight simultaneous runs each take about a quarter longer. Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop and keeper set xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
