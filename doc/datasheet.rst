@@ -20,7 +20,7 @@ Pins
      - probed node, AC-coupled, 25.3 fF at most (extracted)
    * - out
      - out
-     - detector output, 0.2 to 0.85 V inside the window, pulled to vss in power-down
+     - detector output, 0.2 to 0.85 V inside the window, pulled to vss in power-down; drives the two comparators only; read it through a buffer
    * - vref_lo, vref_hi
      - in
      - 0.2 V and 0.85 V thresholds, taps of a divider of up to 50 kohm
@@ -56,7 +56,7 @@ Operation
 
 **Power-up.** rst_n must be low while vdd comes up. Off (pd OR NOT rst_n) then holds the controller's domain off and clears the kept mode. When rst_n rises, logic_if closes the header of vdd_ctrl. vdd_ctrl reaches 95% in 34 ns at tt and 65 ns at ss_cold, and sleep falls 63 ns and 94 ns after the release (`make domain-record`, the supply bench's active run of the switched domain at tt and ss_cold). The controller loads mode 0 on the third rising clock edge after sleep falls, raises ready on the fourth, and makes its first decision on the sixth. A release less than about 95 ns before a rising edge at ss_cold (65 ns at tt) therefore gives the first decision on the seventh edge after the release, 1.5 us later.
 
-**Search.** The controller samples lo and hi on the falling clock edge and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change, and otherwise reads again one cycle later, so a search from a held mode takes at most seven decisions. The tap decode follows the controller's mode, so a move reaches the ladder 3 to 5 ns after the clock edge that makes it.
+**Search.** The controller samples lo and hi on the falling clock edge and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change, and otherwise reads again one cycle later, so a search from a held mode takes at most seven decisions from the first sample taken after the output has moved. The tap decode follows the controller's mode, so a move reaches the ladder 2.8 to 4.7 ns after the clock edge that makes it (loop, first move of the wake search).
 
 **Power-down.** pd high turns off the reference and every current leg at once, opens the header of the mirror, pulls out to vss and forces lo and hi low. The keeper closes within a few ns, before anything it holds can change. A request that meets the pd edge at the clock's falling edge either leaves it shut or opens it for at least the delay of its own latch, so the kept mode is the mode present at the edge or the one before a move that the edge met, never a mix. Once off has stayed high for a delay of its own, the clock to the controller stops in its low phase, mode and ready are isolated, sleep rises and the header opens; sleep rises 12 to 16 ns after pd at tt, 18 to 26 ns at ss_cold and 11 ns at ff_hot (keeper bench). A pd pulse shorter than that delay closes the keeper and leaves the controller running. The ladder holds the kept mode through power-down.
 
@@ -86,14 +86,14 @@ Operation
      - 6th rising edge after sleep falls
      -
      -
-   * - Decisions after a 250 mV step (loop)
+   * - Decisions after a step from 150 mV (mode 4; mode 2 at ss_cold) to 250 mV (loop)
      - 4
      - 5
      - 3
    * - Mode change to its tap select (loop)
-     - 3 to 5 nsTT
-     - 3 to 5 nsSS
-     - 3 to 5 nsFF
+     - 3.5 ns
+     - 4.7 ns
+     - 2.8 ns
    * - Keeper's enable falling to the controller's next mode change (keeper, least)
      - 2.74 ns
      - 3.36 ns
@@ -141,7 +141,7 @@ The eight windows of the model at each corner, from `make datasheet-plots` (`sig
      - 272.0
      - 300.0
 
-The model agrees with the transistors within 3.6 mV in mode 3 in the middle of its window and within 3.6 mVTOP at the top of mode 7's window. On transistors at tt the transfer bench gives a least overlap of 51.3 mV and a highest amplitude of 301.1 mV.
+The model agrees with the transistors within 3.6 mV in mode 3 in the middle of its window (tt) and within 22.6 mV at the top of mode 7's window (ss_cold; 12.9 mV at tt). On transistors at tt the transfer bench gives a least overlap of 51.3 mV, read 60 ns after each mode move, while the gate bias still settles, so the windows read wide; the model's 43.6 mV is the settled figure. The transfer bench gives a highest amplitude of 301.1 mV.
 
 Characteristics
 ---------------
@@ -195,6 +195,8 @@ Characteristics
      - 0.171
      - 0.068
      - slope
+
+The slope bench's ramp reads the chord low, most at ss_cold, so the chord slopes above are lower bounds.
 
 Output noise
 ------------
@@ -288,13 +290,13 @@ Each row with its limit, its worst value over the corners (and samples, where it
      - Where
      - Margin
      - Bench
-   * - Chord slope, 0.3 to 0.8 V output, mode 3, 4 GHz (extracted core)
+   * - Chord slope, 0.3 to 0.8 V output, mode 3, 4 GHz (extracted core); the bench's ramp reads the chord low, most at ss_cold, so the figure is a lower bound
      - 6 V/V or more
      - 6.96 V/V
      - ff_hot
      - 0.958 V/V
      - slope
-   * - Chord slope in mode 3 at 4 GHz, over mismatch at typical
+   * - Chord slope in mode 3 at 4 GHz, over mismatch at typical; the bench's ramp reads the chord low, most at ss_cold, so the figure is a lower bound
      - 6 V/V or more
      - 8.6 V/V
      - tt sample 3
@@ -318,7 +320,7 @@ Each row with its limit, its worst value over the corners (and samples, where it
      - ss_cold
      - 445.7 ns
      - wake
-   * - Decisions to a valid mode after a 250 mV step at 2.4 GHz, logic under d_cosim
+   * - Decisions to a valid mode after a 250 mV step at 2.4 GHz, logic under d_cosim; the loop bench steps from 150 mV (mode 4; mode 2 at ss_cold) to 250 mV
      - 8 decisions or less
      - 5 decisions
      - ss_cold
@@ -330,7 +332,7 @@ Each row with its limit, its worst value over the corners (and samples, where it
      - tt
      - 0 steps
      - loop
-   * - Least overlap of adjacent modes on transistors, typical
+   * - Least overlap of adjacent modes on transistors, typical; read 60 ns after each mode move, while the gate bias still settles, so the windows read wide; the model's settled figure is in the model's row
      - 10 mV or more
      - 51.33 mV
      - tt
@@ -450,7 +452,7 @@ Each row with its limit, its worst value over the corners (and samples, where it
      - tt
      - 0 markers
      - flow
-   * - Chord slope in mode 3, typical (stretch)
+   * - Chord slope in mode 3, typical (stretch); the bench's ramp reads the chord low, most at ss_cold, so the figure is a lower bound
      - 12 V/V or more
      - 8.67 V/V
      - tt

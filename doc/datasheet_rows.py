@@ -8,6 +8,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff" / "misdet.limits.toml", ROOT / "signoff" / "misdet.toml"]
 
+# What the bench behind a row does and the row's words leave out, appended to the row's description.
+SLOPE_NOTE = "the bench's ramp reads the chord low, most at ss_cold, so the figure is a lower bound"
+NOTES = {
+    "slope_mode3": SLOPE_NOTE,
+    "slope_mode3_mismatch": SLOPE_NOTE,
+    "slope_stretch": SLOPE_NOTE,
+    "settle": "the loop bench steps from 150 mV (mode 4; mode 2 at ss_cold) to 250 mV",
+    "transfer_overlap": "read 60 ns after each mode move, while the gate bias still settles, so the windows "
+                        "read wide; the model's settled figure is in the model's row",
+}
+
 
 def number(value):
     if float(value).is_integer():
@@ -56,6 +67,8 @@ def table(values_path):
         else:
             limit = f"{number(row['max'])}{unit} or less"
         about = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] in NOTES:
+            about += f"; {NOTES[row['name']]}"
         bench = row["figure"].split(".")[0]
         found = worst(row, values.get(row["name"], []))
         if found is None:

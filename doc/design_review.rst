@@ -18,17 +18,17 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
      - ss_cold, mode 0, 25 mV. With V0 near 0.2 V at tt, a PTAT V0 falls to 0.17 V at -20 C and 25 mV reads under the window. Replica mismatch fails the mismatch row at tt.
      - high
      - V0 = 0.30 V at tt, PTAT, reference resistor and Rl built from one 1 um rppd unit, replica four times M1, M1 24 um wide.
-     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.228 V (project row mode0_floor_mismatch, 0.22 V or more). transfer: lowest amplitude covered 0.1 mV at tt. model: lowest amplitude covered 0 mV at every corner and in each of 8 samples at tt (span_low, span_low_mismatch), because mode 0 reads inside its window with no carrier.
+     - v0: V0 = 0.346 V at tt, 0.260 V at ss_cold, 0.474 V at ff_hot. Over 8 samples at tt the mean less three sigma is 0.288 V (project row mode0_floor_mismatch, 0.22 V or more; CI on ffb7176, the v0 bench on the whole macro). CI on b824167, with the v0 bench on the detector path alone, gave 0.228 V; 0.288 V is current. transfer: lowest amplitude covered 0.1 mV at tt. model: lowest amplitude covered 0 mV at every corner and in each of 8 samples at tt (span_low, span_low_mismatch), because mode 0 reads inside its window with no carrier.
    * - DR2
      - ff_hot, mode 3, 4 GHz. 10 uA at the window top drives M1 to an inversion coefficient near 1 and the chord slope to about 6 V/V.
      - high
      - Mean current at the window top 2 uA or less. M1 and the replica units are 24 um wide, so the peak stays far from strong inversion, and Cc is 150 fF; M1 and each replica unit are drawn as four fingers of 6 um.
-     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.105 at tt, 0.171 at ss_cold and 0.068 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 8.67 V/V at tt, 10.61 V/V at ss_cold, 6.96 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot, from a ramp that reads about 1% low at ff_hot. zin: Cin 25.3 fF or less, impedance 1100 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
+     - slope prints the inversion coefficient of M1 at the carrier's peak (project row peak_inversion, 0.3 or less): 0.105 at tt, 0.171 at ss_cold and 0.068 at ff_hot, from a kit device of M1's size that follows M1's terminal voltages. slope: 8.67 V/V at tt, 10.61 V/V at ss_cold, 6.96 V/V at ff_hot, against the plan's 7.5 V/V at ff_hot, from a ramp that reads the chord low, most at ss_cold, so the figures are lower bounds. zin: Cin 25.3 fF or less, impedance 1100 ohm or more, short of the plan's 20 fF and 1.3 kohm (doc/failures).
    * - DR3
      - Bisection with no stored bounds cycles between two modes when only one or two modes cover the amplitude.
      - high
      - Successive approximation with low and high bound registers, reset when they cross and after every decided cycle.
-     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes on a stand-in table, and every start mode against amplitudes over the whole range and at every window edge on the model at tt and ss_cold, 0 failures in 101364 checks (12 listed misses at ss_cold, see DR19), with outputs that settle at once and with outputs that lag by a mode at the first sample after a move. loop: 4, 5 and 3 decisions after the 250 mV step at tt, ss_cold and ff_hot, with no miss.
+     - Controller testbench (tests/ctrl): every start mode against every contiguous set of valid modes on a stand-in table, and every start mode against amplitudes over the whole range and at every window edge on the model at tt and ss_cold, 0 failures in 101260 checks in CI on ffb7176 (12 listed misses at ss_cold, see DR19), with outputs that settle at once and with outputs that lag by a mode at the first sample after a move. loop: 4, 5 and 3 decisions after its step from 150 mV (mode 4; mode 2 at ss_cold) to 250 mV at tt, ss_cold and ff_hot, with no miss.
    * - DR4
      - ff_hot, power-down with a carrier on rf. Pulling the mirror gates to vdd leaves M1 a drain supply, and it rectifies up to 1.6 uA.
      - high
@@ -92,7 +92,7 @@ Figures are from ``signoff run signoff/misdet.toml`` in CI, with det_core, det_m
    * - S4
      - ss_cold, search after a wake into 150 mV, moves 0, 4. The gate bias settles through Rb, the tap switch, the ladder and the replica diode, so 125 ns after a move the output is still several times its final value. Valid rises on mode 4 while the output falls through the window and drops at the next decision, and the search misses the bench's timeline. DR8 budgeted only the output pole.
      - high
-     - Rb cut from 55 to 13 kohm at tt. The controller acts on a reading after a move only if settling cannot change it (lo after a move up, hi after a move down), and otherwise reads again 375 ns after the move. A search from a held mode takes seven decisions at most. Four times the ladder current settled faster but raised the V0 spread to 24% and was not kept.
+     - Rb cut from 55 to 13 kohm at tt. The controller acts on a reading after a move only if settling cannot change it (lo after a move up, hi after a move down), and otherwise reads again 375 ns after the move. A search from a held mode takes seven decisions at most from the first sample taken after the output has moved. Four times the ladder current settled faster but raised the V0 spread to 24% and was not kept.
      - Controller testbench: a stand-in whose first sample after a move reads the neighbouring mode on the old side (the former controller fails it). loop (6.75 us version, `signoff sim signoff/misdet.toml loop --samples 0`): no miss at any corner; at ss_cold the wake search takes 7 decisions, because mode 4 settles at 0.200 V on the threshold and its valid drops once, and the step 5.
    * - DR13
      - Every corner, every pd rising edge. The keeper can take 000 or a mix of two modes before it closes, and the ladder wakes in mode 0.

@@ -32,9 +32,9 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit ffb7176 (its spec
 | Input impedance, 2 to 6 GHz | 800 ohm or more | 1105 ohm | 1100 ohm | 1108 ohm | zin |
 | Input capacitance | 30 fF or less | 24.7 fF | 24.6 fF | 25.3 fF | zin |
 | Wake-up, modes 3 and 7 | 1000 ns or less | 348 ns | 554 ns | 215 ns | wake |
-| Decisions after a 250 mV step | 8 or fewer | 4 | 5 | 3 | loop |
+| Decisions after a step from 150 mV (mode 4; mode 2 at ss_cold) to 250 mV | 8 or fewer | 4 | 5 | 3 | loop |
 | Steps that end without a valid mode | 0 | 0 | 0 | 0 | loop |
-| Least overlap of adjacent modes | 10 mV or more | 51.3 mV | | | transfer |
+| Least overlap of adjacent modes | 10 mV or more | 51.3 mV, read wide (below) | | | transfer |
 | Lowest amplitude covered | 25 mV or less | 0.1 mV | | | transfer |
 | Highest amplitude covered | 250 mV or more | 301.1 mV | | | transfer |
 | Active power, every supply | 100 uW or less | 42.9 uW | | | supply |
@@ -51,6 +51,8 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit ffb7176 (its spec
 | Controller testbench failures, checks, unknown outputs after reset | 0, 20 or more, 0 | 0, 101260, 0 | | | ctrl |
 | Worst setup and hold slack of the routed controller, slow and fast, 5% derate | 0 ns or more | 8.864 ns, 0.129 ns | | | flow |
 | Detailed-route DRC markers and antenna violations | 0 | 0 | | | flow |
+
+The loop bench's step to 250 mV starts where its wake search into 150 mV ended, in mode 4 at tt and ff_hot and in mode 2 at ss_cold (mode_wake, which the loop prints; `signoff sim signoff/misdet.toml loop --corner tt,ss_cold,ff_hot --samples 0` on commit f1c0b24, whose circuits and benches are those of ffb7176, with the same decisions). The transfer bench moves the mode up every 480 ns and starts each ramp 60 ns after the move, so its least overlap of 51.3 mV is read while the gate bias still settles, and the windows read wide; the model's 43.6 mV is the settled figure.
 
 The controller's testbench runs once, on the model's tt and ss_cold parameters, around the controller inside a logic model of logic_if's power domain (model/misdet_domain.sv). Beside its failures it prints 12 listed misses at ss_cold, cases within 0.5 mV of a window edge (doc/failures/controller-near-edge-reading.md). The flow's rows sit at one corner in the table because the flow times its own slow and fast Liberty corners.
 
@@ -89,7 +91,7 @@ Each drawn block has a configuration of its own (kind analog), with DRC, LVS and
 
 At ss_cold the output is still settling 125 ns after a mode move, because the gate bias follows the move through Rb, the tap switch and the ladder. The controller therefore acts on a reading after a move only when settling cannot change it, and otherwise reads again 375 ns after the move (doc/failures/loop-ss-cold-search.md).
 
-The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 25.3 fF and 1097 ohm at worst (doc/failures). The chord slope at ff_hot is 6.96 V/V against the plan's 7.5 V/V, and the slope bench reads it about 1% low (benches/slope.sp).
+The plan's targets of 20 fF and 1.3 kohm for the extracted input are not reached: with Cc at 150 fF and M1 and the replica units drawn as four fingers of 6 um, the extracted core gives 25.3 fF and 1097 ohm at worst (doc/failures). The chord slope at ff_hot is 6.96 V/V against the plan's 7.5 V/V. The slope bench's ramp reads the chord low, most at ss_cold, so the figures are lower bounds (benches/slope.sp).
 
 ![Transfer curves](doc/transfer_tt.png)
 
@@ -106,7 +108,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 | Pin | Direction | Function |
 |---|---|---|
 | rf | in | probed node, AC-coupled (25.3 fF at most, extracted) |
-| out | out | detector output, 0.2 to 0.85 V inside the window |
+| out | out | detector output, 0.2 to 0.85 V inside the window; drives the two comparators only; read it through a buffer |
 | vref_lo, vref_hi | in | 0.2 V and 0.85 V window thresholds, divider taps of up to 50 kohm |
 | pd | in | power-down, high to sleep |
 | rst_n | in | reset, low while the supply comes up; clears the kept mode |
@@ -120,7 +122,7 @@ The three drawn blocks, from their GDS (`make plots`, doc/plots/layout_png.py):
 
 The controller `misdet_ctrl` (rtl/misdet_ctrl.sv) sits on vdd_ctrl, which logic_if switches off in power-down, because the kit's cells leak too much to stay powered (doc/failures/controller-leakage.md). logic_if makes one off signal, pd OR NOT rst_n. The keeper, three low-leakage latches on vdd, follows the controller's mode while the clock is low and ready is high, and closes first when off rises. Then the clock stops in its low phase, the controller's outputs are isolated, sleep rises and the header of vdd_ctrl opens. On release the header closes, sleep falls once vdd_ctrl is up, the controller loads mode_kept and raises ready one cycle later. The tap decode takes the controller's mode while ready is high and off is low, and mode_kept otherwise, so a move reaches the ladder at the rising edge that makes it and the ladder holds the kept mode through power-down.
 
-The controller samples the comparators on the falling edge of the clock and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change (lo after a move to a higher mode, hi after a move to a lower one), and otherwise holds for one cycle and reads again 375 ns after the move, so a search from a held mode takes at most seven decisions. Every register clears in sleep; the first decision comes on the sixth clock edge after sleep falls.
+The controller samples the comparators on the falling edge of the clock and moves the mode on the rising edge, by successive approximation with stored bounds. After a move it acts only on a reading that the output's settling cannot change (lo after a move to a higher mode, hi after a move to a lower one), and otherwise holds for one cycle and reads again 375 ns after the move, so a search from a held mode takes at most seven decisions from the first sample taken after the output has moved. Every register clears in sleep; the first decision comes on the sixth clock edge after sleep falls.
 
 | Controller port | Direction | Function |
 |---|---|---|

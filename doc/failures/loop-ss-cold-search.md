@@ -48,14 +48,14 @@ With the core drawn before in units of twelve fingers the same run gave 309 ns a
 
 ## Attempt 4: four times the ladder current
 
-On the same scratch copies, with the extracted core, the ladder ran at 4.8 uA with segments of 3 um, the sink amplifier's tail four times wider and Rb at 4 um. The move to mode 4 settled within 10% in 141 ns at ss_cold (t10 in the deck above), and the move to mode 7 in 198 ns. Built into the schematics and the ladder's layout, it failed the v0 bench: over 8 samples at tt the sigma of V0 rose from 11% to 24% of its mean (`signoff sim signoff/misdet.toml v0 --corner tt`), and the mean less three sigma fell from 0.228 V to 0.091 V against 0.22 V, because the difference between the ladder's feed and its sink lands in the replica, and four times the current makes that difference four times larger. The ladder stays at 1.2 uA.
+On the same scratch copies, with the extracted core, the ladder ran at 4.8 uA with segments of 3 um, the sink amplifier's tail four times wider and Rb at 4 um. The move to mode 4 settled within 10% in 141 ns at ss_cold (t10 in the deck above), and the move to mode 7 in 198 ns. Built into the schematics and the ladder's layout, it failed the v0 bench: over 8 samples at tt the sigma of V0 rose from 11% to 24% of its mean (`signoff sim signoff/misdet.toml v0 --corner tt`), and the mean less three sigma fell from 0.228 V to 0.091 V against 0.22 V (0.228 V was the figure of that time, with the v0 bench on the detector path alone; CI on ffb7176, on the whole macro, gives 0.288 V), because the difference between the ladder's feed and its sink lands in the replica, and four times the current makes that difference four times larger. The ladder stays at 1.2 uA.
 
 ## Fix
 
 Two changes, the second the one that mends the loop.
 
 - Rb is 0.5 um by 4 um of rhigh (13 kohm at tt, 18 kohm at ss_cold) instead of 17 um (55 and 77 kohm). At 2.4 GHz the gate node's admittance is still forty times that of Rb, so the slope does not lose by it, and the gate follows a move sooner. `make settle` now gives 244 ns to within 10% for the move to mode 4 and 424 ns for the move to mode 7 at ss_cold (137 and 270 ns at tt). 368 ns after the move, where the controller reads again, the output is 0.9% above its final value for the move to mode 4 at ss_cold, and 20% above it for the move of seven modes, which a search never makes (its largest move is four modes). Moves that raise the output come from below: a scratch copy of benches/settle.sp at ss_cold, moved from mode 7 to 3 at 118 and 130 mV and from 4 to 2 at 100 mV, read 25%, 23% and 12% low 118 ns after the move and within 0.1% at 368 ns.
-- The controller acts on a reading taken after a move only when the settling cannot change it. The output approaches its new level from the side that it came from, so after a move to a higher mode (the output falls) only lo is certain, and after a move to a lower mode (the output rises) only hi. Any other reading holds the mode and the bounds for one cycle, and the comparators are read again 375 ns after the move. A search from a held mode then takes at most seven decisions, against eight in the settle row.
+- The controller acts on a reading taken after a move only when the settling cannot change it. The output approaches its new level from the side that it came from, so after a move to a higher mode (the output falls) only lo is certain, and after a move to a lower mode (the output rises) only hi. Any other reading holds the mode and the bounds for one cycle, and the comparators are read again 375 ns after the move. A search from a held mode then takes at most seven decisions from the first sample taken after the output has moved, against eight in the settle row.
 
 The controller testbench gained a stand-in whose first sample after a move reads the neighbouring mode on the side of the old one. The controller as it was fails it (4461 failures), the new one passes with the limits of seven decisions from a held mode and eleven when the amplitude moves during a search.
 

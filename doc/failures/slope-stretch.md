@@ -7,7 +7,7 @@ The chord slope of mode 3 at 4 GHz, between 0.3 V and 0.8 V of output, is 8.67 V
 The output is N·Rl·IB0(m)·I0(k·Va/nVT), so the chord is 0.5 V over the amplitude span in which I0 grows by 8/3. That span is (nVT/k)·Δx, where Δx is the span of the Bessel argument. With the model's law and its tt parameters (mode 3 at 61 mV with no carrier, nVT of M1 36 mV, k 0.850) the law gives 9.5 V/V and Δx is about 1.3. The bench reads 8.67 V/V, partly because the output and the gate bias lag its ramp (9.16 V/V at a third of the rate).
 
 - A larger mirror ratio or load with IB0 scaled to keep V0 leaves every mode's output with no carrier where it is, so the windows do not move on the I0 curve. It changes the chord only through the mirror's compression and pole, and it was not tried.
-- A lower output with no carrier moves the window up the I0 curve, where Δx falls towards ln(8/3). At a quarter of today's 61 mV in mode 3 the law gives only 10.1 V/V, and the mode 0 floor leaves no room to lower V0 (0.260 V at ss_cold and 0.228 V over mismatch, against 0.22 V).
+- A lower output with no carrier moves the window up the I0 curve, where Δx falls towards ln(8/3). At a quarter of today's 61 mV in mode 3 the law gives only 10.1 V/V, and the mode 0 floor leaves no room to lower V0 (0.260 V at ss_cold and, over 8 samples at tt, a mean less three sigma of 0.288 V in CI on ffb7176, against 0.22 V).
 - The chord scales with k at every corner, and Cc changes neither the bias, V0, the ladder nor the inversion coefficient. The input capacitance had about 5 fF of room, so Cc was tried first.
 
 From k = 0.850 with Cc at 150 fF, the rest of the gate node is 26.5 fF. Cc of 14 um x 14 um (296 fF), with 2.1 fF more of Metal5 plate on the gate, gives k = 0.912 by hand, 7% more slope and 9.3 V/V at tt. Cin rises from 24.7 fF to about 28.3 fF. Note that even k = 1 gives 11.2 V/V in the law and about 10.2 V/V on the bench, so no value of Cc reaches 12 V/V.
