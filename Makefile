@@ -43,7 +43,7 @@ build/netlist/logic_if.spice: $(wildcard xschem/logic_if_*.sch xschem/logic_if_*
 
 $(PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install -q pytest
+	$(PYTHON) -m pip install -q pytest matplotlib
 
 layout: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
 
@@ -123,7 +123,6 @@ DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_JOBS ?= 3
 
 datasheet-plots: netlist layout | $(PYTHON)
-	$(PYTHON) -m pip install -q matplotlib
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) --out build/datasheet
 	for corner in $(DATASHEET_CORNERS); do \
 	  $(PYTHON) doc/plots/model_curves.py build/datasheet/spec/model/$$corner/model_curves.txt \

@@ -113,7 +113,6 @@ def test_testbench_cannot_write_curves(image, tmp_path):
 # DRAWING
 
 def test_png_written(tmp_path):
-    pytest.importorskip("matplotlib")
     png = tmp_path / "curves.png"
     assert model_curves.main([str(curve_file(tmp_path)), str(PARAMS), str(png), "--corner", "tt",
                               "--run", "a test"]) == 0

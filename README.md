@@ -52,7 +52,7 @@ Figures from `signoff run signoff/misdet.toml` in CI on commit ffb7176 (its spec
 | Worst setup and hold slack of the routed controller, slow and fast, 5% derate | 0 ns or more | 8.864 ns, 0.129 ns | | | flow |
 | Detailed-route DRC markers and antenna violations | 0 | 0 | | | flow |
 
-The loop bench's step to 250 mV starts where its wake search into 150 mV ended, in mode 4 at tt and ff_hot and in mode 2 at ss_cold (mode_wake, which the loop prints; `signoff sim signoff/misdet.toml loop --corner tt,ss_cold,ff_hot --samples 0` on commit f1c0b24, whose circuits and benches are those of ffb7176, with the same decisions). The transfer bench moves the mode up every 480 ns and starts each ramp 60 ns after the move, so its least overlap of 51.3 mV is read while the gate bias still settles, and the windows read wide; the model's 43.6 mV is the settled figure.
+The loop bench's step to 250 mV starts where its wake search into 150 mV ended, in mode 4 at tt and ff_hot and in mode 2 at ss_cold (mode_wake, which the loop prints, in CI on commit 857a398, whose circuits and benches are those of ffb7176 and whose values.csv is the same). The transfer bench moves the mode up every 480 ns and starts each ramp 60 ns after the move, so its least overlap of 51.3 mV is read while the gate bias still settles, and the windows read wide; the model's 43.6 mV is the settled figure.
 
 The controller's testbench runs once, on the model's tt and ss_cold parameters, around the controller inside a logic model of logic_if's power domain (model/misdet_domain.sv). Beside its failures it prints 12 listed misses at ss_cold, cases within 0.5 mV of a window edge (doc/failures/controller-near-edge-reading.md). The flow's rows sit at one corner in the table because the flow times its own slow and fast Liberty corners.
 
@@ -163,7 +163,7 @@ tests/cases/model_params_tt.txt and model_params_ss_cold.txt are the model bench
 
 ## Building and testing
 
-The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending lists what is not met, which is now only the stretch row of the slope.
+The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout with its Python module, ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME, a Python 3 with the klayout module as $PYTHON_EXE (make installs pytest and matplotlib into a virtual environment of its own on it), and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending lists what is not met, which is now only the stretch row of the slope.
 
 - `make` builds the netlists and the controller for d_cosim, then runs the main job: the loop bench at tt, which prints its figures.
 - `make layout` runs the Magic scripts in layout/ and writes the GDS of the three drawn blocks under build/gds (layout/gds_fix.py adds the resistor markers that Magic leaves out).
@@ -177,9 +177,9 @@ The project needs the IHP SG13G2 PDK under $PDK_ROOT, xschem, Magic, KLayout wit
 - `make datasheet-plots` redraws the model's transfer curves of doc/datasheet.rst from a run of the model bench at the three corners.
 - `make noise` runs the output-noise estimate at the three corners (benches/noise.sp in sweeps/records.toml; not in CI).
 
-`make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
+`make check` runs the tests of the bench measurements, the model, the bist bench and gds_fix.py (tests/) and the controller's self-checking testbench in Icarus (tests/ctrl). It runs them in a virtual environment under build/venv, which the Makefile makes on $PYTHON_EXE with its site packages (for the klayout module) and pytest and matplotlib added, because a distribution's own Python refuses pip. The scripts that signoff starts (benches/*.py) use only Python's standard library and run on the system's python3. CI (.ci/run) installs what is missing, builds from source, runs `make test`, prints signoff/pending and its own CPU time.
 
-A whole CI run on commit ffb7176, in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin), took 93.1 CPU minutes and 19.0 minutes on 8 cores (the same CI on commit 21f1eaf, which changed only documents, took 102.9 CPU minutes and 21.0 minutes, and on e462f34 with ../shared beside the clone, so that the lock was compared, 117.4 CPU minutes and 23.0 minutes, with the same values; the spread of one code's runs on this machine leaves little room under the 120 CPU minutes, and the keeper and loop benches are the first to shorten), with the OpenROAD flow built once by make and once by the flow bench, the three planted faults of misdet.toml at three corners and the configurations of the three drawn blocks. The benches that hold logic_if on transistors are the longest: the loop (about 9.5 CPU minutes a corner), the keeper (5 to 8 a corner) and the supply (about 6 at each of its two corners, with the 1,770 transistors of the routed controller in the switched domain's runs). They set KLU, because Sparse 1.3 spent most of their time factoring the matrix (258 s of 357 over the first microsecond of the loop at ss_cold, where KLU took 6 s), and the zin bench at ss_cold did not finish in its time-out without it. The slope, wake and transfer benches leave logic_if out and drive the tap selects through 1 kohm, because logic_if on transistors tripled their CPU time (see the review table, DR14). An earlier CI run on two cores (commit b824167, under `taskset -c 0,1`) took about a fifth fewer CPU minutes than the same run on eight, since eight simultaneous runs each take about a quarter longer. Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop and keeper set xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
+A whole CI run in a clean clone with an empty HOME and with PATH holding only the system's folders (/usr/local/sbin to /bin) took 93.1 to 117.4 CPU minutes and 19 to 23 minutes on 8 cores in three runs of the code of commit ffb7176 on one machine (on ffb7176, 21f1eaf and e462f34, the last with ../shared beside the clone, so that the lock was compared). On another machine of eight 2.0 GHz cores, where the loop took about 20.5 minutes a corner, the same CI on commit 857a398 (documents only on top of that code, with ../shared beside the clone) took 209.6 CPU minutes and 42.2 minutes, with the same values.csv: over the 120 CPU minutes that CI may spend, so the benches that hold logic_if on transistors need shortening. There, over the loop's first microsecond at tt, ngspice spent 168 s of 190 evaluating devices (`rusage all` in a copy of the loop's tt deck stopped at 1 us), and 300 of the macro's 433 MOSFETs are logic_if's. CI runs with the OpenROAD flow built once by make and once by the flow bench, the three planted faults of misdet.toml at three corners and the configurations of the three drawn blocks. The benches that hold logic_if on transistors are the longest: on the first machine the loop (about 9.5 CPU minutes a corner), the keeper (5 to 8 a corner) and the supply (about 6 at each of its two corners, with the 1,770 transistors of the routed controller in the switched domain's runs). They set KLU, because Sparse 1.3 spent most of their time factoring the matrix (258 s of 357 over the first microsecond of the loop at ss_cold, where KLU took 6 s), and the zin bench at ss_cold did not finish in its time-out without it. The slope, wake and transfer benches leave logic_if out and drive the tap selects through 1 kohm, because logic_if on transistors tripled their CPU time (see the review table, DR14). An earlier CI run on two cores (commit b824167, under `taskset -c 0,1`) took about a fifth fewer CPU minutes than the same run on eight, since eight simultaneous runs each take about a quarter longer. Magic extracts every finger as a device of its own, so the core is drawn as four fingers of 6 um a unit (28 transistors) and the mirror as one finger of 4 um (9 transistors). The loop and keeper set xtrtol, because ngspice forces trtol to 1 when XSPICE devices are present.
 
 ## Layout of the repository
 
